@@ -1,0 +1,42 @@
+# Plasar build and test targets
+
+BUILD := build
+NGSPICE ?= ngspice
+IVERILOG ?= iverilog
+VVP ?= vvp
+
+LOGIC_RTL := rtl/sar_ctrl.sv rtl/sar_logic.sv
+LOGIC_OBJ := $(BUILD)/sar_logic_obj_dir
+
+.PHONY: all logic logic-bench clean
+
+all: logic
+
+# d_cosim library
+# vlnggen names the library after the first argument that ends in .v, so the
+# wrapper is copied under that name. It writes its objects to the current
+# folder and exits with status 0 on errors, hence the check for the result.
+logic: $(BUILD)/sar_logic.so
+
+$(BUILD)/sar_logic.so: $(LOGIC_RTL)
+	mkdir -p $(BUILD)
+	rm -rf $@ $(LOGIC_OBJ) $(BUILD)/sar_logic.v
+	cp rtl/sar_logic.sv $(BUILD)/sar_logic.v
+	cd $(BUILD) && $(NGSPICE) vlnggen -- --top-module sar_logic sar_logic.v ../rtl/sar_ctrl.sv > sar_logic.log 2>&1 \
+	  || { cat sar_logic.log; exit 1; }
+	test -f $@ || { cat $(BUILD)/sar_logic.log; exit 1; }
+
+# Icarus testbench
+logic-bench: $(BUILD)/logic_bench/tb_sar_ctrl.vvp
+	@cd $(BUILD)/logic_bench && $(VVP) -n tb_sar_ctrl.vvp > tb_sar_ctrl.log 2>&1 \
+	  || { cat tb_sar_ctrl.log; exit 1; }
+	@grep -m1 '^failures = [0-9][0-9]*$$' $(BUILD)/logic_bench/tb_sar_ctrl.log \
+	  || { cat $(BUILD)/logic_bench/tb_sar_ctrl.log; exit 1; }
+
+$(BUILD)/logic_bench/tb_sar_ctrl.vvp: tests/logic/tb_sar_ctrl.sv rtl/sar_ctrl.sv
+	@mkdir -p $(BUILD)/logic_bench
+	@$(IVERILOG) -g2012 -Wall -Wno-timescale -o $@ tests/logic/tb_sar_ctrl.sv rtl/sar_ctrl.sv \
+	  > $(BUILD)/logic_bench/compile.log 2>&1 || { cat $(BUILD)/logic_bench/compile.log; exit 1; }
+
+clean:
+	rm -rf $(BUILD)/sar_logic.so $(BUILD)/sar_logic.v $(BUILD)/sar_logic.log $(LOGIC_OBJ) $(BUILD)/logic_bench

@@ -1,0 +1,184 @@
+* bootswitch device voltages, on-resistance and supply current
+.include ../ip/dac_array.spice
+.include ../ip/dac_reset.spice
+.include ../ip/bootswitch.spice
+.include ../ip/dac_drivers.spice
+
+* SMP is high for 156 ns every 1 us from 100 ns, RST falls 125 ns after SMP
+* rises, and the plate drivers are off from half a cycle before SMP rises to
+* half a cycle after it falls. The third period (2100 ns) is judged. Its
+* turn-on edge is the 20 ns after SMP rises, and 5 ns after SMP falls are left out.
+
+* supplies and references
+VDDS vdds 0 {vdd}
+RVDD vdds vdd 1
+VDDBS vddbs 0 {vdd}
+RVDDB vddbs vddb 1
+VREFPS vrefps 0 {vref}
+RREFP vrefps vrefp 20
+VREFNS vrefns 0 0
+RREFN vrefns vrefn 20
+VCMS vcms 0 {0.45 + 0}
+RCM vcms vcm 1k
+
+* clocks through kit buffers
+VSMPI smpi 0 pulse(0 {vdd} 100n 1n 1n 155n 1u)
+XBSMP smp smpi vdd 0 sg13g2_buf_4
+VRSTI rsti 0 pulse({vdd} 0 225n 1n 1n 874n 1u)
+XBRST rst rsti vdd 0 sg13g2_buf_4
+
+* input and plate level, both set per case
+VVIN vins 0 dc 0.45
+RIN vins vin 1k
+* plate drivers: the kit-level inverters, off around SMP, then all to VREFP or all to VREFN
+VSEL selp 0 dc 0
+VDRV drvon 0 pulse(1 0 68.75n 1n 1n 217.5n 1u)
+BPG pg 0 v = {vdd}*(1 - v(drvon)*v(selp))
+BNG ng 0 v = {vdd}*v(drvon)*(1 - v(selp))
+VLSB lsbg 0 {vdd}
+XDRV b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bx
++ pg pg pg pg pg pg pg lsbg lsbg lsbg lsbg
++ ng ng ng ng ng ng ng lsbg lsbg lsbg lsbg
++ vrefp vrefn vdd 0 dac_drivers
+
+XBOOT vin b9 b8 b7 b6 b5 b4 bx smp vddb 0 bootswitch
+XARR vtop vx b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bx vrefn 0 dac_array
+XRST vtop vx vh vcm rst 0 dac_reset
+
+* legs in parallel at VIN = 0.9 V, 5 mV across
+XBSMPR smpr smpi vdd 0 sg13g2_buf_4
+XBOOTR rin rout rout rout rout rout rout rout smpr vdd 0 bootswitch
+VRIN rins 0 0.9
+RRIN rins rin 10
+VROUT routs 0 0.895
+RROUT routs rout 10
+
+* start-up: the supply ramps from 0 V with SMP already high and the boost
+* capacitor empty, then SMP is low from 300 ns to 400 ns
+VDDU vddus 0 pwl(0 0 10n 0 20n {vdd})
+RVDDU vddus vddu 1
+VSMPW smpw 0 pwl(0 1 300n 1 301n 0 400n 0 401n 1)
+BSMPU smpu 0 v = v(vddu)*v(smpw)
+XBOOTU vinu bu bu bu bu bu bu bu smpu vddu 0 bootswitch
+VINU vinus 0 0.6
+RINU vinus vinu 10
+CBU bu 0 1p
+
+.tran 0.1n 3095n
+.control
+save v(vin) v(b9) v(b8) v(b7) v(b6) v(b5) v(b4) v(bx) v(vdds) v(vddb) v(smp) v(xboot.gate) v(xboot.top) v(xboot.bot) v(xboot.mid) v(xboot.pgate) v(xboot.smpb) i(vddbs) i(vrout) v(rin) v(rout) v(xbootu.gate) v(bu)
+let worst = 0
+foreach vi 45 90
+foreach pl 0 90
+let vv = $vi/100
+let sel = $pl/90
+alter vvin dc = $&vv
+alter vsel dc = $&sel
+run
+let tend = time[length(time) - 1]
+if tend < 3.09u
+  echo "error: the transient stopped early"
+  quit 1
+end
+
+let vddv = -1e30
+meas tran vddv find v(vdds) at=50n
+if vddv < -1e29
+  echo "error: supply measurement failed"
+  quit 1
+end
+let lim = vddv + 0.1
+let steady = (time ge 2120n)*(time le 2256n) + (time ge 2261n)*(time le 3095n)
+
+* legs
+foreach leg 9 8 7 6 5 4 x
+let vgs = abs(v(xboot.gate) - v(vin))
+let vgd = abs(v(xboot.gate) - v(b{$leg}))
+let vds = abs(v(vin) - v(b{$leg}))
+let over = ((vgs gt lim) + (vgd gt lim) + (vds gt lim)) gt 0
+let mgs = vecmax(vgs*steady)
+let mgd = vecmax(vgd*steady)
+let mds = vecmax(vds*steady)
+let tov = -1e30
+meas tran tov integ over from=2100n to=2120n
+if tov < -1e29
+  echo "error: edge measurement failed"
+  quit 1
+end
+let tov_ns = 1e9*tov
+echo "b{$leg}_vgs_in{$vi}_pl{$pl} = $&mgs"
+echo "b{$leg}_vgd_in{$vi}_pl{$pl} = $&mgd"
+echo "b{$leg}_vds_in{$vi}_pl{$pl} = $&mds"
+echo "b{$leg}_t_over_ns_in{$vi}_pl{$pl} = $&tov_ns"
+if mgs > worst
+  let worst = mgs
+end
+if mgd > worst
+  let worst = mgd
+end
+if mds > worst
+  let worst = mds
+end
+end
+
+* core, every terminal pair but gate to bulk
+let core = 0*time
+foreach pair v(xboot.gate)-v(xboot.top) v(xboot.gate)-v(vddb) v(vddb)-v(xboot.top) v(xboot.smpb) v(xboot.smpb)-v(xboot.bot) v(xboot.bot) v(vddb)-v(xboot.mid) v(xboot.gate)-v(xboot.mid) v(xboot.smpb)-v(xboot.mid) v(xboot.mid) v(xboot.pgate)-v(xboot.top) v(xboot.pgate)-v(xboot.gate) v(xboot.gate)-v(vin) v(xboot.gate)-v(xboot.bot) v(xboot.bot)-v(vin) v(smp)-v(xboot.bot) v(smp)-v(xboot.pgate) v(xboot.pgate)-v(xboot.bot) v(smp)-v(vddb) v(smp)-v(xboot.smpb) v(xboot.smpb)-v(vddb)
+let stress = abs($pair)
+let core = (core + stress + abs(core - stress))/2
+end
+let mcore = vecmax(core*steady)
+let cover = core gt lim
+let tcore = -1e30
+meas tran tcore integ cover from=2100n to=2120n
+if tcore < -1e29
+  echo "error: edge measurement failed"
+  quit 1
+end
+let tcore = 1e9*tcore
+echo "core_max_v_in{$vi}_pl{$pl} = $&mcore"
+echo "core_t_over_ns_in{$vi}_pl{$pl} = $&tcore"
+if mcore > worst
+  let worst = mcore
+end
+
+* supply current over the judged period
+let iavg = -1e30
+meas tran iavg avg i(vddbs) from=2050n to=3050n
+let irout = -1e30
+let vrin = -1e30
+let vrout = -1e30
+meas tran irout find i(vrout) at=2240n
+meas tran vrin find v(rin) at=2240n
+meas tran vrout find v(rout) at=2240n
+if iavg < -1e29 or irout < -1e29 or vrin < -1e29 or vrout < -1e29
+  echo "error: current measurement failed"
+  quit 1
+end
+let boot_iavg_ua = -1e6*iavg
+let r_legs_ohm = abs((vrin - vrout)/irout)
+echo "boot_iavg_ua_in{$vi}_pl{$pl} = $&boot_iavg_ua"
+echo "r_legs_ohm_in{$vi}_pl{$pl} = $&r_legs_ohm"
+end
+end
+let firstg = -1e30
+let firstb = -1e30
+let startg = -1e30
+let startb = -1e30
+meas tran firstg find v(xbootu.gate) at=250n
+meas tran firstb find v(bu) at=250n
+meas tran startg find v(xbootu.gate) at=550n
+meas tran startb find v(bu) at=550n
+if firstg < -1e29 or firstb < -1e29 or startg < -1e29 or startb < -1e29
+  echo "error: start-up measurement failed"
+  quit 1
+end
+let startup_first_vgs = firstg - firstb
+let startup_vgs = startg - startb
+echo "startup_first_vgs = $&startup_first_vgs"
+echo "startup_vgs = $&startup_vgs"
+let vlimit = lim
+echo "stress_max_v = $&worst"
+echo "stress_limit_v = $&vlimit"
+.endc
+.end

@@ -1,0 +1,88 @@
+* dac_reset pedestal: VTOP and VH steps at RST falling, replica residue
+.include ../ip/dac_array.spice
+.include ../ip/dac_reset.spice
+
+* supplies and references
+VDDS vdds 0 {vdd}
+RVDD vdds vdd 1
+VREFNS vrefns 0 0
+RREFN vrefns vrefn 20
+VCMS vcms 0 {0.45 + 0}
+RCM vcms vcm 1k
+
+* reset clock through a kit buffer
+VRSTI rsti 0 pwl(0 {vdd} 200n {vdd} 201n 0)
+XBRST rst rsti vdd 0 sg13g2_buf_4
+
+* bottom plates held at mid-scale, B9 steps at 280 ns to calibrate the gain
+VB9 b9s 0 pwl(0 {0.45 + 0} 280n {0.45 + 0} 281n {vref})
+RB9 b9s b9 20
+VBM bms 0 {0.45 + 0}
+RB8 bms b8 20
+RB7 bms b7 20
+RB6 bms b6 20
+RB5 bms b5 20
+RB4 bms b4 20
+RBX bms bx 20
+RB3 vrefns b3 20
+RB2 vrefns b2 20
+RB1 vrefns b1 20
+RB0 vrefns b0 20
+
+XARR vtop vx b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bx vrefn 0 dac_array
+XRST vtop vx vh vcm rst 0 dac_reset
+
+* preamp-like gate load on both inputs, a pair sized as the preamp's
+ITAIL vdd tail 18.75u
+XPL1 dl1 vtop tail tail sg13_lv_pmos w=128u l=1u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u
+XPL2 dl2 vh tail tail sg13_lv_pmos w=128u l=1u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u
+RL1 dl1 0 50k
+RL2 dl2 0 50k
+
+* VTOP switch on-resistance, separate copy at VCM
+XRON ron_top ron_x ron_h ron_cm vdd 0 dac_reset
+VRONT ron_top 0 {0.451 + 0}
+VRONC ron_cm 0 {0.45 + 0}
+VRONX ron_x 0 {0.45 + 0}
+VRONH ron_h 0 {0.45 + 0}
+
+.tran 0.05n 340n
+.control
+save v(vtop) v(vh) v(vx) v(rst) i(vront)
+run
+
+let lsb = 0.9/1024
+let top0 = -1e30
+let top1 = -1e30
+let top2 = -1e30
+let vh0 = -1e30
+let vh1 = -1e30
+let ion = -1e30
+meas tran top0 find v(vtop) at=195n
+meas tran vh0 find v(vh) at=195n
+meas tran top1 find v(vtop) at=270n
+meas tran vh1 find v(vh) at=270n
+meas tran top2 find v(vtop) at=330n
+meas tran ion find i(vront) at=190n
+if top0 < -1e29 or top1 < -1e29 or top2 < -1e29 or vh0 < -1e29 or vh1 < -1e29 or ion < -1e29
+  echo "error: a measurement failed"
+  quit 1
+end
+
+* gain from the plates to VTOP, 64 Co over the whole top-plate capacitance
+let gain = 2*(top2 - top1)/0.45
+let step_vtop_mv = 1e3*(top1 - top0)
+let step_vh_mv = 1e3*(vh1 - vh0)
+let pedestal_mv = step_vtop_mv - step_vh_mv
+let pedestal_lsb = 1e-3*pedestal_mv/gain/lsb
+let unreplicated_lsb = 1e-3*step_vtop_mv/gain/lsb
+let r_top_ohm = 1e-3/abs(ion)
+echo "gain = $&gain"
+echo "step_vtop_mv = $&step_vtop_mv"
+echo "step_vh_mv = $&step_vh_mv"
+echo "pedestal_mv = $&pedestal_mv"
+echo "pedestal_lsb = $&pedestal_lsb"
+echo "unreplicated_lsb = $&unreplicated_lsb"
+echo "r_top_ohm = $&r_top_ohm"
+.endc
+.end

@@ -1,0 +1,153 @@
+Comparator
+==========
+
+The comparator is a resistively loaded PMOS preamplifier (``ip/preamp.spice``)
+followed by a PMOS-input StrongARM latch with a NOR SR latch and an output
+buffer (``ip/latch.spice``). The preamplifier compares VTOP (INP) with the
+replica hold node VH (INN). CMP is high when VTOP is above VH. The latch
+evaluates while CLKC is high and resets while it is low, and the SR latch
+holds CMP through the reset phase.
+
+Ports
+-----
+
+======== ============================================ ==========================================
+cell     ports, in order                              notes
+======== ============================================ ==========================================
+preamp   INP INN OUTP OUTN IBIAS VDD VSS              OUTP rises with INP; IBIAS is a diode-connected PMOS to VDD, the bench draws 10 uA
+latch    INP INN CLKC CMP VDD VSS                     INP on the preamp's OUTP; CMP is rail to rail and drives the logic bridge plus about 10 fF
+======== ============================================ ==========================================
+
+Preamplifier
+------------
+
+The input pair is two PMOS of W/L = 128/1 um (16 fingers of 8 um) in their own
+n-well tied to the tail. We need W L of about 128 um2 for the offset and W/L of
+about 100 for the tail headroom. Note that the kit models a single finger much
+wider than 10 um with a far higher threshold (0.69 V instead of 0.44 V at
+slow_cold for W/L = 100), so every wide device is split into fingers of 5 to
+8 um.
+
+The tail mirrors IBIAS by 15/8 (18.75 uA) from a diode of 8 fingers of 5/1 um.
+The loads are rppd resistors of 1 x 190 um (about 49 kohm), so the outputs sit
+near 0.46 V at typical. The gain is A = (gm/ID) x VOUT, so a higher gain would
+need a higher output level, which the pair cannot take at fast_hot.
+
+The load per side is about 80 fF without extra capacitors: drain junctions of
+the pair, the resistor and the latch gate. An AC run of the preamp alone
+(36 MHz bandwidth at slow_hot) gives A x C_L of about 0.75 pF there, with a time
+constant near 4 ns. We did not add MIM load, because a
+larger time constant would leave a preamp that does not recover within the half
+cycle after a large DAC step.
+
+Latch
+-----
+
+The preamp output sits at 0.42 to 0.51 V, where an NMOS pair at slow_cold
+(VT near 0.5 V) would barely conduct, so the latch uses a PMOS pair (3/2 um,
+6 um2) with a PMOS tail on the inverted clock. During reset the O and X nodes
+are pulled to VSS. Regeneration uses PMOS 2/0.5 um and NMOS 2/0.5 um pairs.
+Each O node carries a 2.5 x 2.5 um cap_cmim (about 10 fF), which lengthens the
+integration window and lowers the latch's share of the noise. OB rises when
+the latch INP is above INN and sets the SR latch, so CMP follows the preamp's
+INP.
+
+The tail is weak on purpose (1/0.5 um). With a 4/0.13 um tail the turn-on charge
+of the latch pair kicked the 50 kohm preamp outputs by a few mV differentially,
+and a -0.42 mV decision at fast_hot came out wrong. The same kick is common mode
+at the 100 to 200 mV level and recovers with the preamp's time constant before
+the next decision.
+
+Noise estimate
+--------------
+
+The figure ``noise_lsb`` of ``benches/comp.sp`` is an estimate from .noise and
+follows the method of review finding R8. The sampling plates of the DAC (B9 to
+B4 and BX) are driven by the noise input source, so the preamp's output noise
+divided by the gain from that source is already referred to the converter
+input. The referral therefore contains every capacitor in the deck. The deck
+prints it as ``cratio`` (the plate voltage over VTOP - VH), which is 1.31 to
+1.48 rather than the 65/64 of the plan. About 1.13 of it is the pair's gate
+capacitance on VTOP, and the rest is VH following VTOP through the pair's gate
+capacitance and the tail (VH moves by about 19 % of VTOP with CH = 2.4 pF).
+
+The floating nodes are biased through 10 Mohm resistors with ``noisy=0``, so
+the bias adds no noise. The latch resets during .noise, which is the state in
+which the preamp output is held before a decision. We checked that rppd makes
+noise in .noise (an rppd alone on 75 fF integrates to 0.220 mV against 0.236 mV
+for kT/C).
+
+The latch's share is taken from a second copy of the latch, held at the start
+of evaluation (clock high, X and O nodes forced to VSS, inputs at the preamp
+output level). Its white input noise density is integrated over a band of
+1/(2 T), where T is the time from the CLKC edge until an O node reaches 0.2 V
+in a short transient of the loaded comparator. That threshold lies below the
+NMOS threshold at every corner, so T is short and the estimate is on the high
+side. The two parts add as root-sum-square.
+
+The output noise does not roll off cleanly above 1 GHz (about 3 nV/rtHz at
+10 GHz), so the 10 GHz figure is about 10 % above the 1 GHz one.
+``noise_lsb`` takes the 10 GHz figure.
+
+Results
+-------
+
+All figures are from the schematic, simulated with the dev runner.
+
+============ ========= ========== ====== ======== ======== ======== ============ ==========
+corner       gain A    I preamp   tail   cratio   preamp   latch    noise_lsb    noise_lsb
+             (>= 8)    uA (<= 30) mV     (1)      LSB      LSB      1 GHz        10 GHz
+                                  (>=80)                                         (<= 0.25)
+============ ========= ========== ====== ======== ======== ======== ============ ==========
+typ          10.99     28.99      278    1.39     0.171    0.068    0.166        0.184
+slow_hot     9.31      28.82      156    1.31     0.208    0.084    0.201        0.224
+slow_cold    14.13     27.98      97     1.40     0.128    0.038    0.122        0.134
+fast_hot     7.95      29.58      491    1.37     0.245    0.124    0.243        **0.275**
+fast_cold    12.31     29.37      427    1.48     0.148    0.061    0.146        0.160
+============ ========= ========== ====== ======== ======== ======== ============ ==========
+
+Deck ``benches/comp.sp`` made every column. The tail column is the tail
+transistor's VSD minus its saturation voltage, with both inputs at 0.45 V. With
+VTOP at 0.86 V (all current in the VH side) it falls to 29 mV at slow_cold, and
+the output still has the right sign.
+
+=========== ============ ============ ========
+corner      t_decide +   t_decide -   wrong
+            ns (<= 20)   ns
+=========== ============ ============ ========
+typ         7.87         7.65         0
+slow_hot    17.61        17.22        0
+slow_cold   16.34        15.80        0
+fast_hot    6.00         6.00         0
+fast_cold   4.27         4.21         0
+=========== ============ ============ ========
+
+Deck ``benches/latch_speed.sp`` made this table with INP - INN = +0.42 mV, then
+-0.42 mV around 0.45 V, and the time runs from CLKC at VDD/2 to CMP at VDD/2.
+
+Offset
+------
+
+``benches/offset.sp`` steps the sampling plates after the operating point, lets
+the comparator make two decisions on the same input and reads the second one.
+A 13-step binary search over plus or minus 4 mV at the converter input gives
+``offset_lsb``. Like the noise bench it includes the VH coupling. At typ with
+the kit's mismatch models and seeds 1 to 30, the sigma is 0.67 LSB (mean
+0.11 LSB, largest 1.40 LSB) against a budget of 0.5 LSB. Without mismatch the bench reads
++0.10 LSB.
+
+With the latch's mismatch switched off (mm_ok = 0 in a dev copy, run before
+the mirror's junction areas were corrected), seeds 1 to 10 gave 0.27 LSB, so the preamp alone meets its 0.4 LSB. The latch adds more
+than its 0.3 LSB, although its pair is 6 um2. We traced about half of that to
+the regenerating devices, which first were 0.13 um long. Lengthening them to
+0.5 um brought the sigma over 30 seeds from 0.78 to 0.67 LSB.
+
+Open points
+-----------
+
+- ``noise_lsb`` at fast_hot is 0.275 LSB against 0.25. The preamp alone gives
+  0.245 LSB there, mostly because cratio is about 1.37.
+- The offset sigma is above its budget because of the latch.
+- A larger CH (near the 5.3 pF of VTOP) would lower cratio and help both. CH
+  belongs to dac_reset.
+- The noise deck still uses a cap_cmim for CH, and the offset deck does too.
