@@ -22,7 +22,7 @@ VRST rst_in 0 PWL(0 {vdd} 100n {vdd} 100.2n 0)
 XBRST rst rst_in vdd 0 sg13g2_buf_4
 VNG9 ng9_in 0 PWL(0 {vdd} 149n {vdd} 149.2n 0)
 XBNG9 ng9 ng9_in vdd 0 sg13g2_buf_2
-VSTEP step 0 PWL(0 {vdd} 150n {vdd} 150.2n 0)
+VSTEP step 0 PWL(0 0 150n 0 150.2n {vdd})
 XBPG9 pg9 step_inverse vdd 0 sg13g2_buf_2
 XISTEP step_inverse step vdd 0 sg13g2_inv_1
 XBHI hi vdd vdd 0 sg13g2_buf_1

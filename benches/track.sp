@@ -16,11 +16,10 @@
 * supplies and references
 VDDS vdds 0 {vdd}
 RVDD vdds vdd 1
-VREFPS vrefp 0 {vref}
 VREFNS vrefn 0 0
 
 * one sampling front end on its own array
-.subckt tcase vins smpi rsti pre read vdd vrefp vrefn diff
+.subckt tcase vins smpi rsti pre read vdd vrefn diff
 + params: p9=0 p8=0 p7=0 p6=0 p5=0 p4=0 px=0 pr=0.84
 RIN vins vin 1k
 VCMS vcms 0 {0.45 + 0}
@@ -83,31 +82,31 @@ VOFF off 0 0
 
 * rising step 0 to 0.84 V after code 0
 VINA vina 0 pwl(0 0 {t0} 0 {t0 + 1n} 0.84)
-XA vina smps rsts pre read vdd vrefp vrefn da tcase
+XA vina smps rsts pre read vdd vrefn da tcase
 
 * falling step 0.84 to 0.06 V after code 955 (B6 and BX low)
 VIND vind 0 pwl(0 0.84 {t0} 0.84 {t0 + 1n} 0.06)
-XD vind smps rsts pre read vdd vrefp vrefn dd tcase p9=0.9 p8=0.9 p7=0.9 p5=0.9 p4=0.9 pr=0.06
+XD vind smps rsts pre read vdd vrefn dd tcase p9=0.9 p8=0.9 p7=0.9 p5=0.9 p4=0.9 pr=0.06
 
 * rising step of 128 LSB, the step between the converter testbench's DC inputs
 VING ving 0 pwl(0 {0.84 - 0.1125} {t0} {0.84 - 0.1125} {t0 + 1n} 0.84)
-XG ving smps rsts pre read vdd vrefp vrefn dg tcase p9={0.84 - 0.1125} p8={0.84 - 0.1125}
+XG ving smps rsts pre read vdd vrefn dg tcase p9={0.84 - 0.1125} p8={0.84 - 0.1125}
 + p7={0.84 - 0.1125} p6={0.84 - 0.1125} p5={0.84 - 0.1125} p4={0.84 - 0.1125} px={0.84 - 0.1125}
 
 * settled references
 VINH vinh 0 0.84
-XH vinh smpl rstl off read vdd vrefp vrefn dh tcase
+XH vinh smpl rstl off read vdd vrefn dh tcase
 VINL vinl 0 0.06
-XL vinl smpl rstl off read vdd vrefp vrefn dl tcase pr=0.06
-XK vinh smpl rstl off read vdd vrefp vrefn dk tcase pr=0.85
+XL vinl smpl rstl off read vdd vrefn dl tcase pr=0.06
+XK vinh smpl rstl off read vdd vrefn dk tcase pr=0.85
 
 * input falls 2 ns after SMP falls, which is allowed
 VINE vine 0 pwl(0 0.84 {t0 + 2.5*tc + 2n} 0.84 {t0 + 2.5*tc + 3n} 0.06)
-XE vine smpl rstl off read vdd vrefp vrefn de tcase
+XE vine smpl rstl off read vdd vrefn de tcase
 
 * input falls at the sampling instant while SMP is still high, which is not allowed
 VINF vinf 0 pwl(0 0.84 {t0 + 2*tc} 0.84 {t0 + 2*tc + 1n} 0.06)
-XF vinf smpl rstl off read vdd vrefp vrefn df tcase
+XF vinf smpl rstl off read vdd vrefn df tcase
 
 .tran 0.1n 430n
 .control

@@ -6,26 +6,27 @@
 + VREFP VREFN VDD VSS
 
 * The PMOS sees only 0.9 V of VSG, so it gets twice the NMOS width.
-* B9 sets the MSB step. Its 2.4 um PMOS is 1.8 kohm at slow_cold, which gives a
-* top-plate time constant of about 2.2 ns against 32 Co in series with the rest.
+* B9 sets the MSB step. Its 3.6 um PMOS is 1.2 kohm at slow_cold, about 1.5 ns
+* against 32 Co in series with the rest. The other drivers carry the return
+* current of the same step, so they scale with their capacitors too.
 * Widths follow the driven capacitance down to near minimum for 2 Co and below.
 * Bulks stay on the rails, because the plates move between VREFN and VIN.
 
 * B9, 32 Co
-XP9 B9 PG9 VREFP VDD sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
-XN9 B9 NG9 VREFN VSS sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XP9 B9 PG9 VREFP VDD sg13_lv_pmos w=3.6u l=0.13u as=1.224p ad=1.224p ps=7.88u pd=7.88u
+XN9 B9 NG9 VREFN VSS sg13_lv_nmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u
 
 * B8, 16 Co
-XP8 B8 PG8 VREFP VDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XN8 B8 NG8 VREFN VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XP8 B8 PG8 VREFP VDD sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u
+XN8 B8 NG8 VREFN VSS sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
 
 * B7, 8 Co
-XP7 B7 PG7 VREFP VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XN7 B7 NG7 VREFN VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XP7 B7 PG7 VREFP VDD sg13_lv_pmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
+XN7 B7 NG7 VREFN VSS sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
 
 * B6, 4 Co
-XP6 B6 PG6 VREFP VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XN6 B6 NG6 VREFN VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XP6 B6 PG6 VREFP VDD sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XN6 B6 NG6 VREFN VSS sg13_lv_nmos w=0.22u l=0.13u as=0.0748p ad=0.0748p ps=1.12u pd=1.12u
 
 * B5, B4 and BX, 2 Co and 1 Co at the unit driver
 XP5 B5 PG5 VREFP VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -37,10 +38,10 @@ XNX BX NG10 VREFN VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u 
 
 * LSB bank
 * Its steps reach VTOP through the bridge at a sixteenth, so half the MSB side's widths do.
-XP3 B3 PG3 VREFP VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XN3 B3 NG3 VREFN VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XP2 B2 PG2 VREFP VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XN2 B2 NG2 VREFN VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XP3 B3 PG3 VREFP VDD sg13_lv_pmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
+XN3 B3 NG3 VREFN VSS sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XP2 B2 PG2 VREFP VDD sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XN2 B2 NG2 VREFN VSS sg13_lv_nmos w=0.22u l=0.13u as=0.0748p ad=0.0748p ps=1.12u pd=1.12u
 XP1 B1 PG1 VREFP VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XN1 B1 NG1 VREFN VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XP0 B0 PG0 VREFP VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u

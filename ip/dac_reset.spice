@@ -4,9 +4,10 @@
 
 * VTOP switch
 * Minimum L, because longer devices in this kit have a lower threshold and
-* leak more. VCM leaves only 0.63 V of gate drive at slow_cold, so 10 um is a
-* compromise between about 0.8 kohm there and about 55 nA of off current at
-* fast_hot with VTOP near 0 V in the first trial.
+* leak more. VCM leaves only 0.63 V of gate drive at slow_cold, so the width
+* trades on-resistance there (1.2 kohm) against off current at fast_hot with
+* VTOP near 0.05 V in the first trial. At 7.5 um that loss is about 0.2 LSB
+* a cycle.
 XMT VTOP RST VCM VSS sg13_lv_nmos w=7.5u l=0.13u as=2.55p ad=2.55p ps=15.68u pd=15.68u
 
 * VX switch
@@ -15,8 +16,8 @@ XMT VTOP RST VCM VSS sg13_lv_nmos w=7.5u l=0.13u as=2.55p ad=2.55p ps=15.68u pd=
 XMX VX RST VCM VSS sg13_lv_nmos w=2.05u l=0.13u as=0.697p ad=0.697p ps=4.78u pd=4.78u
 
 * replica switch and hold capacitor
-* The width is the VTOP switch scaled by CH over the 4.9 pF on VTOP, trimmed
-* in the reset testbench for equal steps on VTOP and VH at RST falling.
+* The width is the VTOP switch scaled by CH over the capacitance on VTOP, and
+* checked in the reset testbench for equal steps on VTOP and VH at RST falling.
 XMH VH RST VCM VSS sg13_lv_nmos w=3.9u l=0.13u as=1.326p ad=1.326p ps=8.48u pd=8.48u
 XCH VH VSS cap_cmim w=40u l=40u
 
