@@ -43,7 +43,7 @@ XDRV b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bx
 
 XBOOT vin b9 b8 b7 b6 b5 b4 bx smp vddb 0 bootswitch
 XARR vtop vx b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bx vrefn 0 dac_array
-XRST vtop vx vh vcm rst 0 dac_reset
+XRST vtop vx vh vcm rst vdd 0 dac_reset
 
 * legs in parallel at VIN = 0.9 V, 5 mV across
 XBSMPR smpr smpi vdd 0 sg13g2_buf_4

@@ -15,8 +15,8 @@ RVDD vdds vdd 1
 VREFNS vrefns 0 0
 RREFN vrefns vrefn 20
 
-* reset clock through a kit buffer
-VRSTI rsti 0 pwl(0 {vdd} 200n {vdd} 201n 0)
+* reset clock through a kit buffer, low for 50 ns first so the gate booster charges
+VRSTI rsti 0 pwl(0 0 50n 0 51n {vdd} 200n {vdd} 201n 0)
 XBRST rst rsti vdd 0 sg13g2_buf_4
 
 .subckt lcase rst vdd vrefn vtop params: vin=0.9
@@ -36,7 +36,7 @@ RB0 vrefn b0 20
 XARR vtop vx b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bx vrefn 0 dac_array
 VCMS vcms 0 {0.45 + 0}
 RCM vcms vcm 1k
-XRST vtop vx vh vcm rst 0 dac_reset
+XRST vtop vx vh vcm rst vdd 0 dac_reset
 
 * preamp-like gate load, a pair sized as the preamp's
 ITAIL vdd tail 18.75u
@@ -57,7 +57,7 @@ BTOP vtop 0 v = 0.45 + v(step)*(v(vset) - 0.45)
 VCMS vcms 0 {0.45 + 0}
 RCM vcms vcm 1k
 VVX vx 0 {0.45 + 0}
-XRST vtop vx vh vcm rst 0 dac_reset
+XRST vtop vx vh vcm rst vdd 0 dac_reset
 .ends hcase
 VSETFS setfs 0 dc 0.04
 VSETK setk 0 dc 0.1

@@ -10,8 +10,8 @@ RREFN vrefns vrefn 20
 VCMS vcms 0 {0.45 + 0}
 RCM vcms vcm 1k
 
-* reset clock through a kit buffer
-VRSTI rsti 0 pwl(0 {vdd} 200n {vdd} 201n 0)
+* reset clock through a kit buffer, low for 50 ns first so the gate booster charges
+VRSTI rsti 0 pwl(0 0 50n 0 51n {vdd} 200n {vdd} 201n 0)
 XBRST rst rsti vdd 0 sg13g2_buf_4
 
 * bottom plates held at mid-scale, B9 steps at 280 ns to calibrate the gain
@@ -30,7 +30,7 @@ RB1 vrefns b1 20
 RB0 vrefns b0 20
 
 XARR vtop vx b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bx vrefn 0 dac_array
-XRST vtop vx vh vcm rst 0 dac_reset
+XRST vtop vx vh vcm rst vdd 0 dac_reset
 
 * preamp-like gate load on both inputs, a pair sized as the preamp's
 ITAIL vdd tail 18.75u
@@ -40,7 +40,7 @@ RL1 dl1 0 50k
 RL2 dl2 0 50k
 
 * VTOP switch on-resistance, separate copy at VCM
-XRON ron_top ron_x ron_h ron_cm vdd 0 dac_reset
+XRON ron_top ron_x ron_h ron_cm rst vdd 0 dac_reset
 VRONT ron_top 0 {0.451 + 0}
 VRONC ron_cm 0 {0.45 + 0}
 VRONX ron_x 0 {0.45 + 0}

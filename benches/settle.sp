@@ -16,9 +16,10 @@ IBIAS ibias 0 10u
 RBIAS ibias 0 10meg
 
 * controls through kit buffers, as from the logic
-* Every plate starts at VREFN. RST opens at 100 ns, then B9 goes to VREFP at 150 ns,
+* Every plate starts at VREFN. RST closes at 30 ns, once the gate booster has
+* charged, and opens at 100 ns. B9 goes to VREFP at 150 ns,
 * its NMOS released 1 ns before its PMOS turns on.
-VRST rst_in 0 PWL(0 {vdd} 100n {vdd} 100.2n 0)
+VRST rst_in 0 PWL(0 0 30n 0 30.2n {vdd} 100n {vdd} 100.2n 0)
 XBRST rst rst_in vdd 0 sg13g2_buf_4
 VNG9 ng9_in 0 PWL(0 {vdd} 149n {vdd} 149.2n 0)
 XBNG9 ng9 ng9_in vdd 0 sg13g2_buf_2
@@ -32,7 +33,7 @@ XDRV b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bx
 + hi ng9 hi hi hi hi hi hi hi hi hi
 + vrefp vrefn vdd 0 dac_drivers
 XARR vtop vx b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bx vrefn 0 dac_array
-XRST vtop vx vh vcm rst 0 dac_reset
+XRST vtop vx vh vcm rst vdd 0 dac_reset
 XPRE vtop vh outp outn ibias vdd 0 preamp
 XCW_VTOP vtop 0 cparasitic c=10f
 COUTP outp 0 20f

@@ -3,7 +3,8 @@
 .include ../ip/dac_reset.spice
 .include ../ip/bootswitch.spice
 
-* RST is high at the start, so the operating point sees no floating top plate.
+* RST is low for the first 50 ns, so the gate booster of dac_reset charges as
+* it does in the converter's reset.
 * Cycle 0 starts at 200 ns (62.5 ns cycles). RST falls at cycle 2 rising
 * (325 ns) and SMP at cycle 2 falling (356.25 ns). At cycle 3 rising
 * (387.5 ns) every MSB plate and CX is driven to the final input of its case,
@@ -27,7 +28,7 @@ RCM vcms vcm 1k
 XBSMP smp smpi vdd 0 sg13g2_buf_4
 XBRST rst rsti vdd 0 sg13g2_buf_4
 XBOOT vin b9 b8 b7 b6 b5 b4 bx smp vdd 0 bootswitch
-XRST vtop vx vh vcm rst 0 dac_reset
+XRST vtop vx vh vcm rst vdd 0 dac_reset
 XARR vtop vx b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bx vrefn 0 dac_array
 RB3 vrefn b3 20
 RB2 vrefn b2 20
@@ -75,7 +76,7 @@ EDIFF diff 0 vtop vh 1
 VSMP smps 0 pulse(0 {vdd} {t0} 1n 1n {2.5*tc - 1n} 1u)
 VRST rsts 0 pwl(0 {vdd} 50n {vdd} 51n 0 {t0} 0 {t0 + 1n} {vdd} {t0 + 2*tc} {vdd} {t0 + 2*tc + 1n} 0)
 VSMPL smpl 0 pulse(0 {vdd} 5n 1n 1n {t0 + 2.5*tc - 6n} 1u)
-VRSTL rstl 0 pwl(0 {vdd} {t0 + 2*tc} {vdd} {t0 + 2*tc + 1n} 0)
+VRSTL rstl 0 pwl(0 0 50n 0 51n {vdd} {t0 + 2*tc} {vdd} {t0 + 2*tc + 1n} 0)
 VPRE pre 0 pwl(0 1 {t0 - 0.5*tc} 1 {t0 - 0.5*tc + 0.1n} 0)
 VREAD read 0 pwl(0 0 {t0 + 3*tc} 0 {t0 + 3*tc + 0.1n} 1)
 VOFF off 0 0

@@ -1,27 +1,50 @@
 * Top-plate reset to VCM with the replica hold node VH
 
-.subckt dac_reset VTOP VX VH VCM RST VSS
+.subckt dac_reset VTOP VX VH VCM RST VDD VSS
+
+* RST inverse
+XMPI RSTB RST VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMNI RSTB RST VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* gate booster
+* The switches' gates sit at VCM + VDD while RST is high. With the gate at RST,
+* VCM leaves 0.63 V of gate drive at slow_cold, and a full-scale rising input
+* then took several cycles to return VTOP (see doc/notes). Boosting gives the
+* same VGS at every VCM, and the off state is unchanged (gate at VSS).
+* 0.39 pF against about 25 fF of switch gates and wire keeps 90 % of the boost.
+XCB TOP BOT cap_cmim w=16u l=16u
+XMPC VDD GATE TOP TOP sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNB BOT RSTB VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* XMNG keeps the boosted GATE off XMNR, and XMPM lifts MID while RST is high.
+XMNG GATE VDD MID VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNR MID RSTB VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPM MID RSTB VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMPT GATE PGATE TOP TOP sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNV BOT GATE VCM VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNP PGATE RST BOT VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMNQ PGATE GATE BOT VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMPP PGATE GATE TOP TOP sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * VTOP switch
 * Minimum L, because longer devices in this kit have a lower threshold and
-* leak more. VCM leaves only 0.63 V of gate drive at slow_cold, so the width
-* trades on-resistance there (1.2 kohm) against off current at fast_hot with
-* VTOP near 0.05 V in the first trial. At 7.5 um that loss is about 0.2 LSB
-* a cycle.
-XMT VTOP RST VCM VSS sg13_lv_nmos w=7.5u l=0.13u as=2.55p ad=2.55p ps=15.68u pd=15.68u
+* leak more. The width trades on-resistance (about 200 ohm with the boosted
+* gate) against off current at fast_hot with VTOP near 0.05 V in the first
+* trial, about 0.1 LSB of charge a cycle at 4 um.
+XMT VTOP GATE VCM VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * VX switch
 * Scaled to the 1.35 pF on VX, so VX steps with VTOP at RST falling and the
 * bridge carries no pedestal.
-XMX VX RST VCM VSS sg13_lv_nmos w=2.05u l=0.13u as=0.697p ad=0.697p ps=4.78u pd=4.78u
+XMX VX GATE VCM VSS sg13_lv_nmos w=1.1u l=0.13u as=0.374p ad=0.374p ps=2.88u pd=2.88u
 
 * replica switch and hold capacitor
 * The width is the VTOP switch scaled by CH over the capacitance on VTOP, and
 * checked in the reset testbench for equal steps on VTOP and VH at RST falling.
-XMH VH RST VCM VSS sg13_lv_nmos w=3.9u l=0.13u as=1.326p ad=1.326p ps=8.48u pd=8.48u
+XMH VH GATE VCM VSS sg13_lv_nmos w=2.1u l=0.13u as=0.714p ad=0.714p ps=4.88u pd=4.88u
 XCH VH VSS cap_cmim w=40u l=40u
 
 * estimated wire loads
+XCW_GATE GATE VSS cparasitic c=8f
 XCW_VH VH VSS cparasitic c=5f
 XCW_RST RST VSS cparasitic c=5f
 .ends dac_reset

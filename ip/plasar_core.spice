@@ -26,7 +26,7 @@ XARR VTOP VX B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 BX VREFN VSS dac_array
 
 * sampling
 XBOOT VIN B9 B8 B7 B6 B5 B4 BX SMP VDD VSS bootswitch
-XRST VTOP VX VH VCM RST VSS dac_reset
+XRST VTOP VX VH VCM RST VDD VSS dac_reset
 
 * comparator
 XPRE VTOP VH OUTP OUTN IBIAS VDD VSS preamp

@@ -10,10 +10,10 @@ AIN [%vd(CLK VSS) %vd(RST_N VSS) %vd(CMP VSS)] [clk_d rst_n_d cmp_d] sar_in
 .model sar_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
 
 * Logic
-* RST, PG and NG leave the logic inverted and the ~ turns them back. d_cosim
+* PG and NG leave the logic inverted and the ~ turns them back. d_cosim
 * drives zeros until its first evaluation, and these are then the reset state.
 * NG3..NG0 equal PG3..PG0 and are taken from the PG bridges.
-ALOGIC [clk_d rst_n_d cmp_d] [smp_d ~rst_d clkc_d ~pg10_d ~pg9_d ~pg8_d ~pg7_d ~pg6_d
+ALOGIC [clk_d rst_n_d cmp_d] [smp_d rst_d clkc_d ~pg10_d ~pg9_d ~pg8_d ~pg7_d ~pg6_d
 + ~pg5_d ~pg4_d ~pg3_d ~pg2_d ~pg1_d ~pg0_d ~ng10_d ~ng9_d ~ng8_d ~ng7_d ~ng6_d ~ng5_d
 + ~ng4_d dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d
 + eoc_d] sar_logic
