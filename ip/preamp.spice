@@ -10,8 +10,8 @@ XMT2 TAIL IBIAS VDD VDD sg13_lv_pmos w=35u l=1u ng=7 as=7.4p ad=7.4p ps=42.96u p
 * input pair in its own n-well tied to the tail
 * W L of 128 um2 keeps the pair near 0.27 mV sigma, and W/L = 128 keeps
 * the tail out of triode at slow_cold.
-XM1 OUTN INP TAIL TAIL sg13_lv_pmos w=128u l=1u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u
-XM2 OUTP INN TAIL TAIL sg13_lv_pmos w=128u l=1u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u
+XM1 OUTN INP TAIL TAIL sg13_lv_pmos w=128u l=0.5u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u
+XM2 OUTP INN TAIL TAIL sg13_lv_pmos w=128u l=0.5u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u
 
 * loads, 50 kohm sets the output level near 0.5 V
 XR1 OUTP VSS VSS rppd w=1u l=190u b=0
