@@ -1,6 +1,7 @@
 # Plasar build and test targets
 
 BUILD := build
+PDK_ROOT ?= /opt/pdk
 NGSPICE ?= ngspice
 IVERILOG ?= iverilog
 VVP ?= vvp
@@ -8,9 +9,9 @@ VVP ?= vvp
 LOGIC_RTL := rtl/sar_ctrl.sv rtl/sar_logic.sv
 LOGIC_OBJ := $(BUILD)/sar_logic_obj_dir
 
-.PHONY: all logic logic-bench clean
+.PHONY: all logic logic-bench cells conv test signoff clean
 
-all: logic
+all: logic cells
 
 # d_cosim library
 # vlnggen names the library after the first argument that ends in .v, so the
@@ -39,4 +40,34 @@ $(BUILD)/logic_bench/tb_sar_ctrl.vvp: tests/logic/tb_sar_ctrl.sv rtl/sar_ctrl.sv
 	  > $(BUILD)/logic_bench/compile.log 2>&1 || { cat $(BUILD)/logic_bench/compile.log; exit 1; }
 
 clean:
-	rm -rf $(BUILD)/sar_logic.so $(BUILD)/sar_logic.v $(BUILD)/sar_logic.log $(LOGIC_OBJ) $(BUILD)/logic_bench
+	rm -rf $(BUILD)/sar_logic.so $(BUILD)/sar_logic.v $(BUILD)/sar_logic.log $(LOGIC_OBJ) $(BUILD)/logic_bench $(BUILD)/cells
+
+# SAR logic as kit cells, for the power testbench
+KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+CELLS := $(BUILD)/cells
+
+cells: $(CELLS)/sar_io_cells.spice
+
+$(CELLS)/sar_ctrl.json: rtl/sar_ctrl.sv scripts/synth_logic.ys
+	mkdir -p $(CELLS)
+	cp $(KIT_CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib $(CELLS)/typ.lib
+	yosys -q -l $(CELLS)/synth.log scripts/synth_logic.ys
+
+$(CELLS)/sar_io_cells.spice: $(CELLS)/sar_ctrl.json ip/sar_io.spice scripts/cells_netlist.py
+	python3 scripts/cells_netlist.py $< $(KIT_CELLS)/spice/sg13g2_stdcell.spice ip/sar_io.spice $@
+
+# Main job: the converter at typical, one code per conversion
+conv: logic
+	signoff sim signoff/plasar.toml conv --corner typ --samples 0 --out $(BUILD)/conv
+	@cat $(BUILD)/conv/spec/conv/typ/post.log
+
+# Tests: the measurement scripts, then sign-off of every configuration
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+test: logic cells
+	python3 -m pytest -q tests
+	$(MAKE) signoff
+
+signoff: logic cells
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending | grep .; exit $$status

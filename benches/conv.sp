@@ -1,4 +1,5 @@
 * conv: whole converter at DC inputs, codes judged by conv_codes.py
+.include ../ip/sar_io.spice
 .include ../ip/plasar_core.spice
 
 * inputs in LSB, less the half: first after reset, eight judged, two full-scale steps

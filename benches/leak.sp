@@ -40,8 +40,8 @@ XRST vtop vx vh vcm rst vdd 0 dac_reset
 
 * preamp-like gate load, a pair sized as the preamp's
 ITAIL vdd tail 18.75u
-XPL1 dl1 vtop tail tail sg13_lv_pmos w=128u l=1u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u
-XPL2 dl2 vh tail tail sg13_lv_pmos w=128u l=1u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u
+XPL1 dl1 vtop tail tail sg13_lv_pmos w=128u l=0.5u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u
+XPL2 dl2 vh tail tail sg13_lv_pmos w=128u l=0.5u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u
 RL1 dl1 0 50k
 RL2 dl2 0 50k
 .ends lcase

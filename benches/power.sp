@@ -1,4 +1,6 @@
 * power: supply and reference current of the whole converter at 1 MS/s
+* the SAR logic as synthesised kit cells at transistor level (make cells)
+.include ../build/cells/sar_io_cells.spice
 .include ../ip/plasar_core.spice
 
 VDD vdd_source 0 {vdd}

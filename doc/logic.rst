@@ -47,10 +47,8 @@ changes right after the rising edge, so it has no glitch.
 Reset
 -----
 
-RST_N is asynchronous and active low. In reset SMP, CLKC and RST are low,
-every PG and NG is high (all drivers at VREFN), and DOUT and EOC are 0. RST is
-held low so that the gate booster of the reset switches charges during reset,
-and the top plates are reset in cycles 0 and 1 of the first conversion anyway.
+RST_N is asynchronous and active low. In reset SMP and CLKC are low, RST is
+high, every PG and NG is high (all drivers at VREFN), and DOUT and EOC are 0.
 Every flop resets to zero and the outputs are decoded so that the all-zero
 state is this reset state. The first rising edge after RST_N is released starts
 cycle 0. Note that after a reset the MSB drivers go from VREFN to off on the
@@ -69,7 +67,7 @@ Vector     Bits, first node first
 ========== ==================================
 IN[2:0]    CLK, RST_N, CMP
 OUT[31]    SMP
-OUT[30]    RST          
+OUT[30]    RST, inverted
 OUT[29]    CLKC
 OUT[28:18] PG10..PG0, inverted
 OUT[17:11] NG10..NG4, inverted
@@ -85,10 +83,10 @@ Two things about this vector are not obvious.
   never float and NG3..NG0 always equal PG3..PG0. sar_io takes NG3..NG0 from
   the PG bridges.
 * d_cosim holds its outputs at zero until the first evaluation, which includes
-  the operating point. PG and NG leave the wrapper inverted and are
+  the operating point. RST, PG and NG leave the wrapper inverted and are
   inverted back by ``~`` on the d_cosim line, so the operating point sees the
-  reset state (all drivers at VREFN, reset switches open) rather than all
-  drivers at VREFP.
+  reset state (RST high, all drivers at VREFN) rather than all drivers at VREFP
+  and open reset switches.
 
 Bridges and buffers
 -------------------

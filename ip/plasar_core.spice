@@ -1,4 +1,5 @@
 * Plasar converter core: DAC, front end, comparator and SAR logic
+* The testbench includes sar_io: d_cosim in ip/, or kit cells for the power testbench.
 
 .include dac_array.spice
 .include dac_reset.spice
@@ -6,7 +7,6 @@
 .include bootswitch.spice
 .include preamp.spice
 .include latch.spice
-.include sar_io.spice
 
 .subckt plasar_core VIN VREFP VREFN VCM IBIAS CLK RST_N
 + DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 EOC VDD VSS

@@ -8,8 +8,9 @@ XMT1 TAIL IBIAS VDD VDD sg13_lv_pmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=53.64u p
 XMT2 TAIL IBIAS VDD VDD sg13_lv_pmos w=35u l=1u ng=7 as=7.4p ad=7.4p ps=42.96u pd=42.96u
 
 * input pair in its own n-well tied to the tail
-* W L of 128 um2 keeps the pair near 0.27 mV sigma, and W/L = 128 keeps
-* the tail out of triode at slow_cold.
+* W L of 64 um2 keeps the pair near 0.39 mV sigma. L = 0.5 um, because at
+* L = 1 um the pair's gate load on VTOP and VH and its induced gate noise put
+* the comparator over its noise row at fast_hot.
 XM1 OUTN INP TAIL TAIL sg13_lv_pmos w=128u l=0.5u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u
 XM2 OUTP INN TAIL TAIL sg13_lv_pmos w=128u l=0.5u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u
 

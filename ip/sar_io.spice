@@ -10,10 +10,10 @@ AIN [%vd(CLK VSS) %vd(RST_N VSS) %vd(CMP VSS)] [clk_d rst_n_d cmp_d] sar_in
 .model sar_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
 
 * Logic
-* PG and NG leave the logic inverted and the ~ turns them back. d_cosim
+* RST, PG and NG leave the logic inverted and the ~ turns them back. d_cosim
 * drives zeros until its first evaluation, and these are then the reset state.
 * NG3..NG0 equal PG3..PG0 and are taken from the PG bridges.
-ALOGIC [clk_d rst_n_d cmp_d] [smp_d rst_d clkc_d ~pg10_d ~pg9_d ~pg8_d ~pg7_d ~pg6_d
+ALOGIC [clk_d rst_n_d cmp_d] [smp_d ~rst_d clkc_d ~pg10_d ~pg9_d ~pg8_d ~pg7_d ~pg6_d
 + ~pg5_d ~pg4_d ~pg3_d ~pg2_d ~pg1_d ~pg0_d ~ng10_d ~ng9_d ~ng8_d ~ng7_d ~ng6_d ~ng5_d
 + ~ng4_d dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d
 + eoc_d] sar_logic
@@ -34,7 +34,7 @@ AOUT [smp_d rst_d clkc_d pg10_d pg9_d pg8_d pg7_d pg6_d pg5_d pg4_d pg3_d pg2_d 
 .model sar_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
 
 * Output buffers
-XBRST RST rst_a VDD VSS sg13g2_buf_4 $ three reset NMOS, about 15 um of gate
+XBRST RST rst_a VDD VSS sg13g2_buf_4 $ dac_reset's gate booster
 XBSMP SMP smp_a VDD VSS sg13g2_buf_2 $ one bootstrap core
 XBCLKC CLKC clkc_a VDD VSS sg13g2_buf_2 $ StrongARM clock, a few um
 

@@ -3,8 +3,8 @@
 // cycle 2, ten decisions with CLKC high in the low half of cycles 3 to 12, and
 // DOUT with EOC in cycle 13. The rising edge advances the counter and the
 // trial code, and falling-edge flops end SMP and release the MSB drivers half
-// a cycle early. Every flop resets to zero, and so does every output but
-// PG and NG, which reset high (drivers to VREFN).
+// a cycle early. Every flop resets to zero, which is also the reset state of
+// the outputs.
 
 module sar_ctrl (
     input  logic        CLK,
@@ -88,10 +88,8 @@ module sar_ctrl (
   end
 
   // Sampling and reset switches
-  // RST stays low in reset, so the reset switches' gate booster is charged
-  // when the first conversion starts.
   assign SMP = tracking & ~sample_done;
-  assign RST = active & ~held;
+  assign RST = ~held;
 
   // The decision window opens only while CLK is low. It changes right after
   // the rising edge, when the low phase is already over, so CLKC has no glitch.

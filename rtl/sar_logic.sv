@@ -30,8 +30,8 @@ module sar_logic (
 
   // The shim of vlnggen reads a port bit with a 32-bit shift, so the output
   // vector stops at 32 bits. NG3..NG0 always equal PG3..PG0 and are left out.
-  // PG and NG leave inverted, so the all-zero vector that d_cosim drives
+  // RST, PG and NG leave inverted, so the all-zero vector that d_cosim drives
   // before its first evaluation is the reset state. sar_io inverts them back.
-  assign OUT = {smp, rst, clkc, ~pg, ~ng[10:4], dout, eoc};
+  assign OUT = {smp, ~rst, clkc, ~pg, ~ng[10:4], dout, eoc};
 
 endmodule

@@ -105,7 +105,7 @@ module tb_sar_ctrl;
 
     if (!running) begin
       smp_expected  = 0;
-      rst_expected  = 0;
+      rst_expected  = 1;
       clkc_expected = 0;
       eoc_expected  = 0;
       pg_expected   = '1;
@@ -199,7 +199,7 @@ module tb_sar_ctrl;
   endtask
 
   task automatic reset_state(string when);
-    if (SMP !== 1'b0 || CLKC !== 1'b0 || RST !== 1'b0 || PG !== '1 || NG !== '1
+    if (SMP !== 1'b0 || CLKC !== 1'b0 || RST !== 1'b1 || PG !== '1 || NG !== '1
         || DOUT !== '0 || EOC !== 1'b0)
       fail($sformatf("reset state %s: SMP %b CLKC %b RST %b PG %b NG %b DOUT %b EOC %b",
                      when, SMP, CLKC, RST, PG, NG, DOUT, EOC));
