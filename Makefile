@@ -9,7 +9,7 @@ VVP ?= vvp
 LOGIC_RTL := rtl/sar_ctrl.sv rtl/sar_logic.sv
 LOGIC_OBJ := $(BUILD)/sar_logic_obj_dir
 
-.PHONY: all logic logic-bench cells conv test signoff clean
+.PHONY: all logic logic-bench cells conv test signoff clean python-deps
 
 all: logic cells
 
@@ -61,10 +61,14 @@ conv: logic
 	signoff sim signoff/plasar.toml conv --corner typ --samples 0 --out $(BUILD)/conv
 	@cat $(BUILD)/conv/spec/conv/typ/post.log
 
+# pytest is the only package that the tests import
+python-deps:
+	@python3 -c 'import pytest' 2>/dev/null || python3 -m pip install --quiet --disable-pip-version-check --no-cache-dir pytest
+
 # Tests: the measurement scripts, then sign-off of every configuration
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: logic cells
+test: logic cells python-deps
 	python3 -m pytest -q tests
 	$(MAKE) signoff
 

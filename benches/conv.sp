@@ -26,11 +26,11 @@ RRSTN rst_n_source rst_n 50
 
 * input: each value is set half a conversion ahead of its sampling instant
 VSRC vsrc 0 PWL(0 {(k0+0.5)*lsb}
-+ 760n {(k0+0.5)*lsb} 761n {(k1+0.5)*lsb} 1760n {(k1+0.5)*lsb} 1761n {(k2+0.5)*lsb}
-+ 2760n {(k2+0.5)*lsb} 2761n {(k3+0.5)*lsb} 3760n {(k3+0.5)*lsb} 3761n {(k4+0.5)*lsb}
-+ 4760n {(k4+0.5)*lsb} 4761n {(k5+0.5)*lsb} 5760n {(k5+0.5)*lsb} 5761n {(k6+0.5)*lsb}
-+ 6760n {(k6+0.5)*lsb} 6761n {(k7+0.5)*lsb} 7760n {(k7+0.5)*lsb} 7761n {(k8+0.5)*lsb}
-+ 8760n {(k8+0.5)*lsb} 8761n {(k9+0.5)*lsb} 9760n {(k9+0.5)*lsb} 9761n {(k10+0.5)*lsb})
++ 822.5n {(k0+0.5)*lsb} 823.5n {(k1+0.5)*lsb} 1822.5n {(k1+0.5)*lsb} 1823.5n {(k2+0.5)*lsb}
++ 2822.5n {(k2+0.5)*lsb} 2823.5n {(k3+0.5)*lsb} 3822.5n {(k3+0.5)*lsb} 3823.5n {(k4+0.5)*lsb}
++ 4822.5n {(k4+0.5)*lsb} 4823.5n {(k5+0.5)*lsb} 5822.5n {(k5+0.5)*lsb} 5823.5n {(k6+0.5)*lsb}
++ 6822.5n {(k6+0.5)*lsb} 6823.5n {(k7+0.5)*lsb} 7822.5n {(k7+0.5)*lsb} 7823.5n {(k8+0.5)*lsb}
++ 8822.5n {(k8+0.5)*lsb} 8823.5n {(k9+0.5)*lsb} 9822.5n {(k9+0.5)*lsb} 9823.5n {(k10+0.5)*lsb})
 RIN vsrc vin 1k
 
 XCORE vin vrefp vrefn vcm ibias clk rst_n
@@ -52,7 +52,9 @@ CEOC eoc 0 10f
 .control
 save vsrc eoc dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
 + xcore.rst xcore.vtop xcore.vx xcore.vh
-tran 0.5n 11.16u
+* A 2 ns step limit, because a slow_hot mismatch sample stopped with "timestep
+* too small" in a decision without it.
+tran 0.5n 11.25u 0 2n
 linearize
 let rst = v(xcore.rst)
 let vtop = v(xcore.vtop)

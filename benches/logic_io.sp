@@ -8,9 +8,10 @@ VCLK clk_source 0 PULSE(0 {vdd} 31.25n 1n 1n 30.25n 62.5n)
 RCLK clk_source clk 50
 
 * Reset
-* Low for three rising edges and released on the falling edge at 188 ns, so
-* cycle 0 of the first conversion starts at 219.25 ns and the second at 1219.25 ns.
-VRSTN rst_n_source 0 PWL(0 0 187.5n 0 188.5n {vdd})
+* Low for two rising edges and released on the falling edge at 125.5 ns, so
+* the precharge cycle (cycle 15) starts at 156.75 ns, cycle 0 of the first
+* conversion at 219.25 ns and the second at 1219.25 ns.
+VRSTN rst_n_source 0 PWL(0 0 125n 0 126n {vdd})
 RRSTN rst_n_source rst_n 50
 
 * Comparator pattern for code 613 (10 0110 0101)
@@ -67,7 +68,7 @@ print buffer_current_ua
 
 * Edges against the cycle map
 meas tran t_clk_cycle2 when v(clk)=0.6 rise=6
-meas tran t_rst_fall when v(rst)=0.6 fall=1
+meas tran t_rst_fall when v(rst)=0.6 fall=2
 meas tran t_clk_fall_cycle2 when v(clk)=0.6 fall=6
 meas tran t_smp_fall when v(smp)=0.6 fall=1
 meas tran t_clk_fall_cycle3 when v(clk)=0.6 fall=7

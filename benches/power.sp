@@ -5,6 +5,8 @@
 
 VDD vdd_source 0 {vdd}
 RDD vdd_source vdd 1
+* supply decoupling beside the macro
+CDEC vdd 0 100p
 VREFP vrefp_source 0 {vref}
 RREFP vrefp_source vrefp 20
 VREFN vrefn_source 0 0
@@ -38,11 +40,19 @@ CD1 dout1 0 10f
 CD0 dout0 0 10f
 CEOC eoc 0 10f
 
-* two whole conversions after the first
-.tran 0.5n 3.27u
-.meas tran i_vdd AVG i(VDD) from=1260.5n to=3260.5n
-.meas tran i_vrefp AVG i(VREFP) from=1260.5n to=3260.5n
-.meas tran i_vcm AVG i(VCM) from=1260.5n to=3260.5n
+* solver tolerances
+* With the default abstol and vntol the run stopped with "timestep too small"
+* at a rising clock edge, where many kit-cell flops switch at once. 0.1 nA and
+* 10 uV are far below what an average of tens of microamps needs.
+.option abstol=1e-10 vntol=1e-5 chgtol=1e-15
+
+* one whole conversion after the first
+* The input is constant, so every conversion draws the same charge, and one
+* is enough. The kit-cell logic makes this the slowest run of the sign-off.
+.tran 0.5n 2.27u
+.meas tran i_vdd AVG i(VDD) from=1260.5n to=2260.5n
+.meas tran i_vrefp AVG i(VREFP) from=1260.5n to=2260.5n
+.meas tran i_vcm AVG i(VCM) from=1260.5n to=2260.5n
 .meas tran i_total_ua param='(abs(i_vdd) + abs(i_vrefp) + abs(i_vcm))*1e6'
 .meas tran i_vdd_ua param='-i_vdd*1e6'
 .meas tran i_vrefp_ua param='-i_vrefp*1e6'

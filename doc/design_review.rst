@@ -26,17 +26,17 @@ Findings and coverage
      - blocker
      - VCM = 0.45 V. The VTOP switch is 4 um at minimum L with a boosted gate,
        so its width is set by leakage, not by gate drive.
-     - ``leak`` bench at fast_hot: 0.09 LSB lost in the first trial (VTOP at
-       0.049 V). ``conv`` at fast_hot with 958.5 LSB, three samples.
+     - Project row ``leak`` at fast_hot: 0.12 LSB lost in the first trial
+       (VTOP at 37 mV). ``conv`` at fast_hot with 958.5 LSB, three samples.
    * - R2
      - The VTOP switch's charge injection moved with corner and was not
        cancelled, so the agreement row and conv_typ failed.
      - serious
      - Replica hold node VH on the preamp's INN, reset by a scaled copy of the
        VTOP switch on the same gate.
-     - ``reset`` bench at typ, fast_cold, slow_cold and fast_hot: pedestal
-       after the replica within 0.03 LSB (2.6 LSB without it at typ). The
-       agreement row is not built yet.
+     - Project row ``reset_pedestal`` at every corner: pedestal after the
+       replica within 0.03 LSB (2.5 LSB without it at typ). The agreement row
+       is not built yet.
    * - R3
      - INN on the live VCM pin drew gate charge through 1 kohm after large DAC
        steps, and VCM's droop at sampling differed from its value at the
@@ -66,22 +66,23 @@ Findings and coverage
      - Logic and IP had no reset, so Icarus saw X and the kit cells could leave
        a driver crowbarred.
      - serious
-     - RST_N on sar_ctrl and the IP. In reset SMP, CLKC and RST are low,
-       every driver is at VREFN, DOUT and EOC are 0. RST is low rather than
-       high, so that the reset switches' gate booster is charged when the first
-       conversion starts.
+     - RST_N on sar_ctrl and the IP. In reset SMP and CLKC are low, RST is
+       high (top plates and VH at VCM), every driver is at VREFN, DOUT and EOC
+       are 0. Release starts a precharge cycle with RST low, which charges
+       the reset switches' gate booster before the first sample (see
+       ``doc/notes.rst``).
      - ``make logic-bench`` (reset at start and mid-conversion, no unknown
-       output): 0 failures. ``conv`` prints first_diff, the first conversion
-       after reset against the second of the same input: 0 at every corner
-       run.
+       output): 0 failures. Project row ``conv_first``, the first conversion
+       after reset against the second of the same input, at every corner
+       with three samples: 0 codes in every run.
    * - R7
      - Tracking was budgeted block by block, so a 0.84 V step missed by about
        1 LSB at slow_cold.
      - serious
      - Loop budget, now including VCM's 1 kohm (S1). Unjudged first conversion,
        judged inputs rising in steps of about 128 LSB.
-     - ``track`` bench at slow_cold: -0.07 LSB for the rising 0.84 V step,
-       0.04 LSB falling.
+     - Project row ``track`` at slow_cold and fast_hot: -0.066 LSB for the
+       rising 0.84 V step at slow_cold, 0.042 LSB falling.
    * - R8
      - ``.noise`` of a clocked StrongARM shows nothing, and inoise_total grew
        with the sweep's end.
@@ -118,7 +119,8 @@ Findings and coverage
      - minor
      - The power bench runs the synthesised logic as sg13g2 cells at
        transistor level (``make cells``).
-     - ``power`` bench at typ.
+     - ``power`` at typ: 52.6 uA, of which the logic and its clock draw about
+       18 uA.
    * - S1
      - The tracking loop left out VCM's 1 kohm, so a full-scale step missed by
        over 1 LSB at slow_cold while the DC rows, rising by 128 LSB, passed.
@@ -126,8 +128,9 @@ Findings and coverage
      - Confirmed, and worse than stated: with the gate on RST the VTOP switch
        left -141 LSB at slow_cold. The reset switches now have a boosted gate
        (VCM + VDD).
-     - ``track`` at slow_cold (above). ``conv`` judges a falling and a rising
-       893 LSB step at every corner (project row conv_step).
+     - Project row ``track`` (above). ``conv`` judges a falling and a rising
+       893 LSB step at every corner (project row ``conv_step``): at most
+       1 LSB.
    * - S2
      - The eight DC inputs had bits 5 to 0 all equal, so swapped low bits
        between logic and drivers went unseen.
@@ -140,5 +143,6 @@ Findings and coverage
      - serious
      - VIN must hold from the sampling instant until SMP is low (falling edge
        of cycle 2). This is an interface rule in the README.
-     - ``track`` prints both cases at every corner: a fall 2 ns after SMP opens
-       costs nothing, a fall while SMP is still high costs 23 to 87 LSB.
+     - Project row ``track_hold`` at slow_cold and fast_hot: a fall 2 ns after
+       SMP opens costs below 0.001 LSB. The same bench prints a fall while SMP
+       is still high, which costs 69 LSB at slow_cold and 83 LSB at fast_hot.

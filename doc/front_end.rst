@@ -21,7 +21,7 @@ Ports
 cell        ports, in order                            notes
 =========== ========================================== ===========================================
 bootswitch  VIN B9 B8 B7 B6 B5 B4 BX SMP VDD VSS       SMP high tracks; SMP is a 0 to VDD logic level from a kit buffer and sees an estimated 3 fF
-dac_reset   VTOP VX VH VCM RST VSS                     RST high resets; the three gates load RST with an estimated 25 fF plus 5 fF of wire
+dac_reset   VTOP VX VH VCM RST VDD VSS                 RST high resets; RST drives an inverter and one gate of the booster, about 5 fF with wire
 =========== ========================================== ===========================================
 
 Bootstrapped switch
@@ -82,32 +82,63 @@ XM9..XMX  6.4 down to   legs, 0.2 um a unit
 Top-plate reset
 ---------------
 
-All three switches are NMOS at L = 0.13 um with their gates on RST. Longer
-devices in this kit have a lower threshold and leak more, so minimum length is
-also the low-leakage choice. CH is one cap_cmim of 40 x 40 um (2.41 pF) from VH
-to VSS.
+The three switches are NMOS at L = 0.13 um. Longer devices in this kit have a
+lower threshold and leak more, so minimum length is also the low-leakage
+choice. CH is one cap_cmim of 40 x 40 um (2.41 pF) from VH to VSS.
 
-The VTOP switch sets every budget of the block. At VCM = 0.45 V its gate drive
-is only 0.63 V at slow_cold, while at fast_hot it must stay off with VTOP near
-0.05 V in the first trial. In DC operating points of single minimum-length
-devices from 2 to 40 um wide (a characterization run, not kept as a
-testbench), the product of the on-resistance at slow_cold (VGS = 0.63 V) and
-the off current at fast_hot (VGS = -0.04 V, VDS = 0.41 V) stays near 20 uV,
-and near 14 uV for two devices in series. A 0.4 kohm switch would therefore
-leak about 50 nA, some three times the quarter LSB a cycle. We took 7.5 um,
-which keeps the leakage inside its budget and gives 1.2 kohm at slow_cold. At
-10 um the leakage testbench gave 0.32 LSB a cycle at fast_hot.
+The switches share one gate, GATE, which a booster lifts to about VCM + VDD
+while RST is high. The booster is a copy of the bootstrap core of the input
+switch with VCM in place of VIN. While RST is low, XMPC charges the top plate
+of XCB (16 x 16 um, 0.39 pF) to VDD with its bottom plate at VSS, and GATE is
+held at VSS through XMNG and XMNR. When RST rises, XMPT joins the charged
+capacitor to GATE and XMNV lifts its bottom plate to VCM. With about 25 fF of
+switch gates and wire on GATE, 90 % of the boost reaches the switches.
 
-The VX switch (2.05 um) and the VH switch (3.9 um) are the VTOP switch scaled
-by the capacitance on their nodes, so the three nodes step alike at RST falling.
+A gate on RST itself would leave the VTOP switch only VDD - VCM of drive. At
+slow_cold that is 0.63 V, and the switch then saturates at a few tens of
+microamps when the legs throw VTOP up by about 0.8 V after a full-scale input
+step (see ``doc/notes.rst``). With the boosted gate the drive is the same at
+every VCM, and the off state is unchanged, because GATE is at VSS while RST is
+low. The VTOP switch could therefore be made narrow for leakage. At 4 um it
+gives 263 ohm at slow_cold and loses 0.12 LSB in the first trial at fast_hot.
+
+The booster is charged only while RST is low. In reset RST is high, so the
+logic spends the first cycle after RST_N is released with RST low (a
+precharge cycle) before it starts the first conversion. Without that cycle the
+first conversion after reset sampled with an unboosted gate and was off by 32
+to 47 codes at slow_cold.
+
+The VX switch (1.1 um) and the VH switch (2.1 um) are the VTOP switch scaled by
+the capacitance on their nodes, so the three nodes step alike at RST falling.
 The step on VX then puts no charge across the bridge, and the step on VH
 cancels the one on VTOP at the comparator.
+
+========= ============= ==========================================================
+device    W/L (um)      role
+========= ============= ==========================================================
+XMPI/XMNI 0.6/0.13, 0.3 RST inverter
+XCB       16 x 16       boost capacitor, about 0.39 pF
+XMPC      1/0.13        charges TOP while RST is low, gated by GATE
+XMNB      1/0.13        BOT to VSS while RST is low
+XMNG/XMNR 2/0.13 each   GATE to VSS while RST is low, XMNG takes the boosted voltage
+XMPM      0.3/0.13      MID to VDD while RST is high
+XMPT      1/0.13        TOP to GATE while RST is high
+XMNV      1/0.13        BOT to VCM while RST is high, gated by GATE
+XMNP/XMNQ 0.6, 0.3/0.13 gate of XMPT to BOT while RST is high
+XMPP      0.3/0.13      gate of XMPT to TOP while RST is low
+XMT       4/0.13        VTOP switch
+XMX       1.1/0.13      VX switch
+XMH       2.1/0.13      VH switch
+XCH       40 x 40       hold capacitor, 2.41 pF
+========= ============= ==========================================================
 
 Results
 -------
 
 Budgets are those of the block. A miss is marked. LSB figures are referred to
-the converter's input (1 LSB = 0.879 mV).
+the converter's input (1 LSB = 0.879 mV). The bootswitch figures come from dev
+runs of ``boot_stress.sp`` with ``signoff sim``, the others from the sign-off
+run (``signoff run signoff/plasar.toml``), all on the schematic.
 
 =============================================== ==================== ================== ============================= =========
 figure                                          budget               deck               result (corner)               status
@@ -118,96 +149,85 @@ bootswitch current at 1 MS/s                    at most 4 uA         boot_stress
 largest steady device voltage                   at most VDD + 0.1 V  boot_stress.sp     1.34 V of 1.42 V (fast_cold)  met
 leg voltages above VDD + 0.1 V, turn-on edge    recorded             boot_stress.sp     0 ns (fast_cold)              recorded
 core voltages above VDD + 0.1 V, turn-on edge   recorded             boot_stress.sp     0.08 to 0.11 ns (fast_cold)   recorded
-VTOP switch on-resistance at VCM                at most 400 ohm      reset.sp           1199 ohm (slow_cold)          missed
-pedestal after the replica                      at most 0.2 LSB      reset.sp           -0.005 (typ), -0.010          met
-                                                                                        (fast_cold)
-VTOP charge loss, first trial, 62.5 ns          at most 0.25 LSB     leak.sp            0.21 LSB (fast_hot)           met
-VTOP charge loss, 625 ns (check)                at most 0.25 LSB     leak.sp            2.1 LSB (fast_hot)            missed
-tracking, 0.84 V rising step                    at most 0.25 LSB     track.sp           -141.5 LSB (slow_cold)        missed
-tracking, 0.84 V falling step                   at most 0.25 LSB     track.sp           0.28 LSB (slow_cold)          missed
-VIN falls 31 ns early, while SMP is high        reported             track.sp           -23.7 LSB (slow_cold)         allowed
+VTOP switch on-resistance at VCM                at most 400 ohm      reset.sp           263 ohm (slow_cold), 308 ohm  met
+                                                                                        (slow_hot)
+pedestal after the replica                      at most 0.2 LSB      reset.sp           -0.028 LSB (slow_cold)        met
+VTOP charge loss, first trial, 62.5 ns          at most 0.25 LSB     leak.sp            0.12 LSB (fast_hot)           met
+VTOP charge loss, 625 ns (check)                at most 0.25 LSB     leak.sp            1.2 LSB (fast_hot)            missed
+tracking, 0.84 V rising step                    at most 0.25 LSB     track.sp           -0.066 LSB (slow_cold)        met
+tracking, 0.78 V falling step                   at most 0.25 LSB     track.sp           0.042 LSB (slow_cold)         met
+VIN falls 2 ns after SMP                        at most 0.25 LSB     track.sp           0.0002 LSB (fast_hot)         met
+VIN falls at RST falling, while SMP is high     reported             track.sp           -69 LSB (slow_cold), -83 LSB  not allowed
+                                                                                        (fast_hot)
 =============================================== ==================== ================== ============================= =========
 
+The 400 ohm budget of the VTOP switch is the one that the block's share of the
+tracking loop leaves. The plan's 0.9 kohm would not settle a full-scale step
+once VCM's own 1 kohm is counted in the loop (review case S1).
+
 The reset testbench gives the steps at RST falling and the pedestal at every
-corner that we ran. Without the replica the pedestal would be 1.2 to 2.7 LSB.
+corner. Without the replica the pedestal would be 1.8 to 3.3 LSB.
 
 =========== ============ =========== ============== =================== ===========
 corner      VTOP (mV)    VH (mV)     pedestal (LSB) without VH (LSB)    VTOP switch
 =========== ============ =========== ============== =================== ===========
-typ         -1.472       -1.468      -0.005         -1.83               273 ohm
-fast_cold   -2.124       -2.116      -0.010         -2.66               147 ohm
-fast_hot    -2.185       -2.183      -0.003         -2.70               168 ohm
-slow_cold   -0.971       -0.977      0.007          -1.21               1199 ohm
+typ         -2.075       -2.061      -0.018         -2.52               200 ohm
+slow_hot    -1.493       -1.478      -0.018         -1.80               308 ohm
+slow_cold   -1.473       -1.450      -0.028         -1.80               263 ohm
+fast_hot    -2.751       -2.756      0.006          -3.33               205 ohm
+fast_cold   -2.718       -2.715      -0.004         -3.33               155 ohm
 =========== ============ =========== ============== =================== ===========
 
-The leakage testbench holds VTOP at its first-trial value, which it takes from
-an array loaded by the preamp pair. The highest judged input (959.5 LSB) puts
-VTOP near 0.1 V and loses far less.
-
-=========== ============ ============= ============= ==================== ======================
-corner      VTOP (V)     62.5 ns (LSB) 625 ns (LSB)  VTOP at 959.5 LSB    62.5 ns at 959.5 LSB
-=========== ============ ============= ============= ==================== ======================
-fast_hot    0.049        0.21          2.1           0.100                0.056
-typ         0.043        0.0007        0.007         0.095                0.0001
-fast_cold   0.047        0.0001        0.001         0.098                below 0.0001
-slow_cold   0.039        below 0.0001  below 0.0001  0.091                below 0.0001
-=========== ============ ============= ============= ==================== ======================
+The leakage testbench holds VTOP at its first-trial value (37 mV at fast_hot for
+an input near full scale), which it takes from an array loaded by the preamp
+pair. The highest judged input (958.5 LSB) puts VTOP at 90 mV and loses
+0.032 LSB in the first trial. The 625 ns check assumes that VTOP stays at its
+lowest for all ten decisions, which it does only during the first trial.
 
 The tracking testbench samples through the 1 kohm source and the 1 kohm VCM
 source with the cycle-map timing. The 128 LSB case is the step between the DC
-inputs of the converter testbench. "Hold" lets VIN fall 2 ns after SMP, and
-"early" lets it fall at RST falling while SMP is still high.
+inputs of the converter testbench. "Hold" lets VIN fall from 0.84 V to 0.06 V
+2 ns after SMP falls, and "early" lets it fall at RST falling while SMP is still
+high.
 
 =========== ================ ================= ============== ============= ==============
 corner      rising 0.84 V    falling 0.78 V    rising 128 LSB hold (LSB)    early (LSB)
 =========== ================ ================= ============== ============= ==============
-slow_cold   -141.5           0.28              -0.118         below 0.001   -23.7
-slow_hot    -1.56            0.15              -0.036         below 0.001   -26.8
-typ         -0.061           0.025             -0.004         below 0.001   -33.5
-fast_cold   -0.008           0.006             -0.001         below 0.001   -38.4
-fast_hot    -0.008           0.014             -0.001         below 0.001   -68.8
+slow_cold   -0.066           0.042             -0.030         below 0.001   -69
+fast_hot    -0.016           0.013             -0.009         below 0.001   -83
 =========== ================ ================= ============== ============= ==============
 
 Misses
 ------
 
-The rising step fails because the legs move the plates within a few
-nanoseconds, which throws VTOP up to about VCM + 0.8 V. The VTOP switch then
-has to return that charge with 0.63 V of gate drive against a source at VCM,
-and at slow_cold it saturates at a few tens of microamps, so its small-signal
-resistance hardly matters. With a 20 um switch an earlier version of the
-tracking testbench (without the preamp load) still gave -0.8 LSB at slow_cold.
-The falling step is far milder, because VTOP then goes below VSS and the switch
-turns on hard, but it still misses by 0.03 LSB at slow_cold. The
-on-resistance of 1.2 kohm misses its 0.4 kohm budget for the same reason.
+The 625 ns leakage check misses, as explained above. No row judges it, and
+the converter's own runs at fast_hot (conv_corners, conv_step) stay within
+1 LSB.
 
-No width meets both the tracking and the leakage budgets with a gate driven
-from RST. Both would be met by a switch whose gate is boosted to about
-VCM + VDD while RST is high. That needs VDD on dac_reset (or a boosted RST from
-the logic side), which is a change of the block's ports.
-
-The 625 ns leakage check assumes that VTOP stays near 0.05 V for all ten
-decisions. In a conversion it does so only during the first trial, and the
-highest judged input loses 0.056 LSB there.
+An input that changes while SMP is still high is outside the interface. The
+legs then pull the floating VTOP below VSS, the off VTOP switch conducts, and
+the sample is lost. The rule that VIN holds until SMP falls is stated in the
+README's interface section.
 
 Testbenches
 -----------
 
 ======================== ============================================================ ==========================================
-deck                     what it does                                                 corners run
+deck                     what it does                                                 corners in the sign-off run
 ======================== ============================================================ ==========================================
-benches/reset.sp         steps on VTOP and VH at RST falling, pedestal, VTOP switch   typ, fast_cold, fast_hot, slow_cold
+benches/reset.sp         steps on VTOP and VH at RST falling, pedestal, VTOP switch   every corner (row reset_pedestal)
                          resistance
-benches/leak.sp          charge through the off VTOP switch at the first-trial VTOP   typ, fast_cold, fast_hot, slow_cold
-benches/track.sp         sampling error after input steps and early input changes     typ, fast_cold, fast_hot, slow_cold,
-                                                                                      slow_hot
-benches/boot_stress.sp   device voltages of every leg and the core, on-resistance,    fast_cold, slow_cold, typ
-                         supply current, start-up
+benches/leak.sp          charge through the off VTOP switch at the first-trial VTOP   fast_hot (row leak)
+benches/track.sp         sampling error after input steps and early input changes     slow_cold, fast_hot (rows track and
+                                                                                      track_hold)
+benches/boot_stress.sp   device voltages of every leg and the core, on-resistance,    no row, dev runs at fast_cold, slow_cold
+                         supply current, start-up                                     and typ
 ======================== ============================================================ ==========================================
 
 The reset, leakage and tracking testbenches put a kit PMOS pair sized as the
-preamp's input pair (128/1 um) on VTOP and VH, because its gate capacitance
-changes the gain from the plates to VTOP by about 6 %. The boot stress
-testbench drives the plates with ``dac_drivers`` so that their edges are
-realistic. An ideal switch there pulled GATE 0.18 V below VSS through the leg
-overlap capacitance.
+preamp's input pair (16 fingers of 8/0.5 um) on VTOP and VH, because its gate
+capacitance changes the gain from the plates to VTOP by a few percent. They
+hold RST low for their first 50 ns so that the booster is charged before the
+first reset phase. The boot stress testbench drives the plates with
+``dac_drivers`` so that their edges are realistic. An ideal switch there pulled
+GATE 0.18 V below VSS through the leg overlap capacitance.

@@ -50,10 +50,15 @@ Reset
 RST_N is asynchronous and active low. In reset SMP and CLKC are low, RST is
 high, every PG and NG is high (all drivers at VREFN), and DOUT and EOC are 0.
 Every flop resets to zero and the outputs are decoded so that the all-zero
-state is this reset state. The first rising edge after RST_N is released starts
-cycle 0. Note that after a reset the MSB drivers go from VREFN to off on the
-same edge that raises SMP, whereas in steady state they have been off for half
-a cycle by then.
+state is this reset state.
+
+The first rising edge after RST_N is released starts a precharge cycle, which
+is cycle 15 of the map with a code of zero. RST falls, so the gate booster of
+the reset switches is charged, every driver stays at VREFN for the first half
+and the MSB drivers go off for the second half, as they do before every
+sample. The next rising edge starts cycle 0. Without the precharge cycle the
+first sample after reset was taken with an unboosted reset switch, which
+cost up to 47 codes at slow_cold (see ``doc/notes.rst``).
 
 d_cosim interface
 -----------------
@@ -151,7 +156,10 @@ RST, CLKC, PG and NG and the cycle map at eight instants.
 Results
 -------
 
-From ``benches/logic_io.sp`` on the schematic (dev runs at three corners).
+From ``benches/logic_io.sp`` on the schematic (dev runs with ``signoff sim``
+at three corners, before the precharge cycle was added). The deck now releases
+RST_N one cycle earlier so that cycle 0 keeps its time, and a run at typ with
+the precharge cycle gave the same row.
 
 =========== ===== ===== ========== =================== ==========
 Corner      code1 code2 mismatches CLK to output (ns)  buffers (uA)

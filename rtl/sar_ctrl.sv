@@ -4,7 +4,8 @@
 // DOUT with EOC in cycle 13. The rising edge advances the counter and the
 // trial code, and falling-edge flops end SMP and release the MSB drivers half
 // a cycle early. Every flop resets to zero, which is also the reset state of
-// the outputs.
+// the outputs. Release enters cycle 15, so RST is low for one cycle and the
+// reset switches' gate booster is charged before the first sample.
 
 module sar_ctrl (
     input  logic        CLK,
@@ -37,7 +38,7 @@ module sar_ctrl (
   logic [3:0] next_cycle;
   logic [9:0] resolved;
 
-  assign next_cycle = active ? cycle + 4'd1 : 4'd0;
+  assign next_cycle = active ? cycle + 4'd1 : 4'd15;
   assign resolved   = CMP ? (code & ~trial) : code;
 
   always_ff @(posedge CLK or negedge RST_N) begin

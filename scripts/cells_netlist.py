@@ -38,7 +38,13 @@ def cell_lines(netlist, kit):
     names = {}
     for name, port in module["ports"].items():
         for index, bit in enumerate(port["bits"]):
-            names[bit] = port_net(name, index, len(port["bits"]))
+            net = port_net(name, index, len(port["bits"]))
+            # Yosys gives NG3..NG0 the bits of PG3..PG0, and the PG name must win,
+            # or the buffers' inputs are left floating.
+            if net.endswith("_unused"):
+                names.setdefault(bit, net)
+            else:
+                names[bit] = net
     lines = []
     for number, (instance, cell) in enumerate(sorted(module["cells"].items())):
         kind = cell["type"]
@@ -57,6 +63,18 @@ def cell_lines(netlist, kit):
     return lines
 
 
+def check_buffers_driven(lines, buffers):
+    """Every net that an output buffer reads must be driven by a cell."""
+    # The kit's cells list their output first.
+    driven = {line.split()[1] for line in lines}
+    read = re.findall(r"(?m)^XB\S+\s+\S+\s+(\S+)", buffers)
+    if not read:
+        raise ValueError("sar_io has no output buffers")
+    floating = sorted(set(read) - driven)
+    if floating:
+        raise ValueError(f"no cell drives {', '.join(floating)}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("json", help="yosys write_json netlist of sar_ctrl")
@@ -71,6 +89,7 @@ def main(argv=None):
         head = re.search(r"(?ms)^\.subckt sar_io\b.*?\n(?!\+)", source)[0]
         buffers = re.search(r"(?ms)^\* Output buffers$.*?^\.ends sar_io$", source)[0]
         lines = cell_lines(netlist, kit)
+        check_buffers_driven(lines, buffers)
     except (OSError, ValueError, KeyError, TypeError) as error:
         print(f"cells_netlist: {error}", file=sys.stderr)
         return 2

@@ -63,9 +63,11 @@ module tb_sar_ctrl;
   endfunction
 
   // Reference cycle count
-  // The first rising edge after RST_N is released starts cycle 0.
+  // The first rising edge after RST_N is released starts cycle 15, in which RST
+  // is low with every driver at VREFN, and cycle 0 follows.
   bit armed = 0;
   bit running = 0;
+  bit precharge = 0;
   int cycle = 0;
   int expected_dout = 0;
 
@@ -77,8 +79,9 @@ module tb_sar_ctrl;
 
   always @(posedge CLK) begin
     if (RST_N === 1'b1) begin
-      cycle   = running ? (cycle + 1) % 16 : 0;
-      running = 1;
+      precharge = !running;
+      cycle     = running ? (cycle + 1) % 16 : 15;
+      running   = 1;
       if (cycle == 13)
         expected_dout = ideal_code(vin_held);
     end
@@ -117,7 +120,7 @@ module tb_sar_ctrl;
       eoc_expected  = cycle == 13;
       msb_on        = (cycle >= 3 && cycle <= 14) || (cycle == 15 && !low_half);
       lsb_on        = cycle >= 3 && cycle <= 13;
-      code          = trial_code(cycle);
+      code          = precharge ? 0 : trial_code(cycle);
       for (int k = 4; k < 10; k++) begin
         pg_expected[k] = msb_on ? !code[k] : 1'b1;
         ng_expected[k] = msb_on ? !code[k] : 1'b0;
@@ -218,8 +221,12 @@ module tb_sar_ctrl;
     RST_N = 1'b1;
     @(posedge CLK);
     #1;
+    if (SMP !== 1'b0 || RST !== 1'b0 || PG !== '1 || NG !== '1)
+      fail($sformatf("first rising edge after the reset %s did not start cycle 15", when));
+    @(posedge CLK);
+    #1;
     if (SMP !== 1'b1 || RST !== 1'b1)
-      fail($sformatf("first rising edge after the reset %s did not start cycle 0", when));
+      fail($sformatf("second rising edge after the reset %s did not start cycle 0", when));
   endtask
 
   int first_conversion_code;

@@ -1,0 +1,161 @@
+Design notes
+============
+
+This page keeps the design failures that we met while building the first cut,
+with their cause and fix, and the recorded attempts on budgets that are not met
+yet. Every figure is from a schematic simulation. The run is named beside it
+(a deck and a corner, run with ``signoff sim`` unless stated otherwise).
+
+Tracking a full-scale step
+--------------------------
+
+Review case S1 asked for a 0.84 V input step at slow_cold with VCM through its
+1 kohm. The budget is 0.25 LSB at the sampled top plate.
+
+============ ============================================================= ==================== =========
+attempt      what was tried                                                ``track`` slow_cold  status
+============ ============================================================= ==================== =========
+1            NMOS reset switches with their gates on RST, VTOP switch      -141.5 LSB rising,   missed
+             7.5 um                                                        0.28 LSB falling
+2            transmission gates (NMOS on RST, PMOS on its inverse)         -5.3 LSB rising      missed
+3            NMOS switches with a bootstrapped gate at VCM + VDD while     -0.07 LSB rising,    met
+             RST is high, VTOP switch 4 um                                 0.04 LSB falling
+============ ============================================================= ==================== =========
+
+The cause was not the loop resistance itself. The legs move the plates within a
+few nanoseconds and throw VTOP up to about VCM + 0.8 V. With its gate at VDD
+the VTOP switch then has only 0.63 V of drive against a source at VCM, and at
+slow_cold it saturates at a few tens of microamps, so the charge takes several
+cycles to return. The PMOS half of a transmission gate helps only while VTOP is
+high, and it adds leakage at fast_hot. The booster gives the same gate drive at
+every VCM and leaves the off state as it was (gate at VSS), so the switch could
+also be made narrower, which lowers its leakage. The cost is a port: dac_reset
+now takes VDD.
+
+Comparator noise at fast_hot
+----------------------------
+
+With the preamp pair at 128/1 um, ``comp`` gave 0.275 LSB at fast_hot against
+the 0.25 LSB of comp_noise. The pair's gate capacitance loads VTOP and couples
+VH to VTOP, which raises the referral from the plates to the preamp input
+(cratio) to about 1.37. Halving L to 0.5 um (the same 16 fingers of 8 um)
+lowered that load and gave 0.221 LSB at fast_hot, with the figure at 1 GHz and
+at 10 GHz within 4 %.
+
+Comparator offset
+-----------------
+
+The plan gives the comparator 0.5 LSB of offset sigma. The ``offset`` deck was
+run with ``signoff sim`` at typ and seeds 1 to 30.
+
+============ ============================================================= ============== =========
+attempt      what was tried                                                sigma (LSB)    status
+============ ============================================================= ============== =========
+1            latch pair 3/2 um, regenerating devices at L = 0.13 um        0.78           missed
+2            regenerating devices at L = 0.5 um                            0.67           missed
+3            preamp pair at L = 0.5 um (for noise, see above)              0.70           missed
+============ ============================================================= ============== =========
+
+With the latch's mismatch switched off the preamp alone gave 0.27 LSB (seeds 1
+to 10), so the latch is what misses. Its share over the preamp's gain of about
+11 is set by the latch pair and the regenerating devices. A larger preamp gain
+would help most, but the output level cannot rise at fast_hot. No locked row
+judges the offset alone. conv_corners and conv_step take three mismatch samples
+a corner and stay within 1 LSB in the sign-off run, so the miss stays on the
+pending list (``offset``) rather than failing a row.
+
+Reset state and the gate booster
+--------------------------------
+
+The booster's capacitor is charged only while RST is low. We first made RST low
+in reset, so that the first conversion would sample with a boosted gate. The
+top plates then floated at the operating point, and at fast_cold two of three
+mismatch samples of ``conv`` stopped in the transient operating point.
+
+RST is high in reset again, as the plan has it, and the first conversion after
+reset then sampled with the unboosted gate. We expected that to cost nothing,
+because the bench holds the first input through reset. It did at four
+corners, but at slow_cold the plates charge from VREFN to the input when SMP
+first rises, the unboosted VTOP switch saturates as in the tracking case above,
+and the first code was 32, 47 and 44 codes off in the three mismatch samples
+(first full sign-off run, project row ``conv_first``). The fix is in the logic:
+the first rising edge after RST_N is released starts a precharge cycle (cycle
+15 of the map, RST low, drivers at VREFN then off), so the booster is charged
+before cycle 0. The first EOC comes one cycle later than before. With it,
+``conv`` at slow_cold gave first_diff = 0 in all three samples.
+
+The short block benches (reset, leak, track) hold RST low for their first
+50 ns for the same reason.
+
+A conversion run that stopped
+-----------------------------
+
+In the second full sign-off run one of the fifteen mismatch runs of ``conv``
+(slow_hot, sample 2) stopped with "timestep too small" at 7.74 us, in a
+decision of the eighth conversion. The same deck run again stopped at the same
+instant. A 2 ns limit on the time step, looser tolerances or rshunt = 1 Tohm
+each let it finish with the same codes and a residue within 3 uV of each
+other. The deck now takes the step limit, which only makes the integration
+finer. The third full run then finished every conv run.
+
+The vector of d_cosim
+---------------------
+
+vlnggen's shim tests each output bit with a 32-bit shift, so a wrapper output
+of more than 32 bits loses its upper bits. NG3..NG0 always equal PG3..PG0,
+because the LSB drivers are never floated, so the wrapper leaves them out and
+``ip/sar_io.spice`` drives them from the PG bridges.
+
+VTOP below VSS at the first trial
+---------------------------------
+
+When the drivers come on at cycle 3, VTOP dips to about -0.13 V for a few
+nanoseconds before it settles to its first-trial value (``conv`` prints the
+lowest VTOP while RST is low as vtop_held_min). We have not traced which
+driver edge causes it. The dip is well short of the forward voltage of the
+VTOP switch's drain junction, and it does not show in the codes.
+
+Power with the logic as kit cells
+---------------------------------
+
+The power row needs the logic at transistor level, so ``make cells``
+synthesises sar_ctrl with Yosys onto the kit's standard cells and
+``scripts/cells_netlist.py`` writes a sar_io with those cells in place of
+d_cosim. The first runs of ``power`` at typ all stopped with "timestep too
+small" at node vdd, at or shortly after the first drivers-on edge. We first
+took it for a solver problem.
+
+============ ============================================================= ============================
+attempt      what was tried                                                result
+============ ============================================================= ============================
+1            kit-cell logic, the project's solver options                  stopped in the first
+                                                                           conversion
+2            100 pF of decoupling on VDD beside the macro                  stopped at 448 ns
+3            method=trap                                                   stopped at 448 ns
+4            supply resistor of 1 mohm                                     stopped at 698 ns
+5            rshunt = 10 Gohm                                              stopped at 1.29 us
+6            cshunt = 0.1 fF, alone and with rshunt = 1 Tohm               stopped at 635 ns, 667 ns
+7            abstol = 0.1 nA, vntol = 10 uV, chgtol = 1 fC                 finished, 107.2 uA
+============ ============================================================= ============================
+
+Attempts 2 to 7 were run with ngspice directly on a copy of the generated
+deck. The figure of attempt 7 was wrong, though. A run of ``logic_io`` with
+the kit-cell sar_io in place of d_cosim (a dev copy of the deck) drew 55 uA
+from VDD at the operating point, and the inputs of the PG3..PG0 buffers sat
+at 0.67 V. Yosys gives NG3..NG0 the same wires as PG3..PG0, and the writer
+named those wires after NG (whose buffers take PG's net), so nothing drove the
+PG buffers' inputs. The floating inputs made the crowbar current and, most
+likely, the convergence trouble. The writer now keeps the PG name for a shared
+wire and stops with an error when a buffer's input has no driver, and
+``tests/test_cells_netlist.py`` covers both.
+
+With the buffers driven, the run without the looser tolerances still stopped
+at 760 ns, and one with a 2 ns step limit at 323 ns, both at rising clock
+edges where many flops switch at once. The deck therefore keeps the tolerances
+of attempt 7 in its own ``.option`` line. A tenth of a nanoamp and 10 uV are
+far finer than an average of tens of microamps needs, and they apply to this
+bench alone. It then gave 52.6 uA at typ (49.0 uA from VDD, 3.6 uA from
+VREFP), against 34.7 uA with the logic in d_cosim, so the logic and its clock
+draw about 18 uA. The run over two conversions took 23 minutes of one core,
+so the deck now averages over one. Every conversion has the same input, and
+the figure stayed at 52.6 uA in 16 minutes.

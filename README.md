@@ -1,0 +1,137 @@
+# Plasar
+
+Plasar is a 10-bit, 1 MS/s single-ended SAR ADC for the telemetry channel of a
+power-management chip on IHP SG13G2. It runs from VDD = 1.2 V (1.08 to 1.32 V,
+-40 to 125 C) and converts 0 to VREF = 0.9 V, so 1 LSB = 0.879 mV. The DAC is an
+uneven split-capacitor array on cap_cmim units: a 6-bit MSB bank and a 4-bit
+LSB bank joined by a bridge capacitor of 16/15 Co, with the input sampled on the
+bottom plates of the MSB bank. The conversion control is SystemVerilog, run in
+ngspice through d_cosim and Verilator, and every analog block is a hand-written
+SPICE subcircuit on the kit's devices.
+
+This is a first cut. It converts at every corner on the schematic, but the array
+is not drawn yet, the Python model and the logic's OpenROAD flow are not built,
+and the comparator's offset misses its budget. The open items are listed in
+`signoff/pending`.
+
+## Block diagram
+
+```
+            SMP                        VTOP (MSB top plates)
+ VIN ──1k── bootswitch ─ B9..B4,BX ─┬─ dac_array ─┬─────────────► preamp ─► latch ─► CMP
+            (7 legs)                │  64 Co      │  Cs            ▲ INP         │
+ VREFP ─┬─ dac_drivers ─ B9..B0,BX ─┘  VX ─ 16 Co ┘                │ INN = VH    │
+ VREFN ─┘   (11 split-gate inverters)                              │            CLKC
+ VCM ─────── dac_reset (RST, boosted gate): VTOP, VX, VH to VCM ───┘             │
+                                                                                 ▼
+ CLK, RST_N ─► sar_ctrl (SystemVerilog, d_cosim) ─► SMP RST CLKC PG[10:0] NG[10:0], DOUT[9:0], EOC
+```
+
+VH is a replica of the top plate. A hold capacitor is reset to VCM by a scaled
+copy of the VTOP switch on the same gate, so the reset pedestal appears on both
+comparator inputs alike.
+
+| file | block |
+|---|---|
+| `ip/dac_array.spice` | 81 cap_cmim units of 7 x 7 um, bridge of 7.23 x 7.23 um (written by `scripts/gen_dac_array.py`) |
+| `ip/dac_drivers.spice` | split-gate inverters from each bottom plate to VREFP and VREFN |
+| `ip/bootswitch.spice` | bootstrap core and seven NMOS legs |
+| `ip/dac_reset.spice` | VTOP, VX and VH switches with their gate booster, hold capacitor CH |
+| `ip/preamp.spice` | PMOS pair with rppd loads |
+| `ip/latch.spice` | StrongARM latch, SR latch and output buffer |
+| `ip/sar_io.spice` | d_cosim instance of the logic, bridges and kit buffer cells |
+| `ip/plasar_core.spice` | the converter |
+| `rtl/sar_ctrl.sv` | conversion control |
+
+The design is described in `doc/front_end.rst`, `doc/comparator.rst` and
+`doc/logic.rst`. `doc/design_review.rst` keeps the findings of the design
+review and their coverage, and `doc/notes.rst` the design failures met so far.
+
+## Interface
+
+`plasar_core` has these ports, in order.
+
+| port | direction | function |
+|---|---|---|
+| VIN | in | input, 0 to VREF, sampled on the rising edge of cycle 2 |
+| VREFP, VREFN | in | DAC references, 0.9 V and 0 V |
+| VCM | in | top-plate reset level, 0.45 V |
+| IBIAS | in | comparator bias, 10 uA sunk from the pin |
+| CLK | in | 16 MHz clock, 16 cycles a conversion |
+| RST_N | in | asynchronous reset, active low |
+| DOUT9..DOUT0 | out | code of the last conversion, updated at cycle 13 |
+| EOC | out | high for one cycle when DOUT is updated |
+| VDD, VSS | supply | 1.2 V |
+
+RST_N is released on a falling edge of CLK. The first rising edge after release
+opens a precharge cycle in which the reset switches' gate booster is charged,
+and the next one starts cycle 0 of the first conversion. Its EOC rises at the
+fifteenth rising edge after release (cycle 13).
+
+VIN is sampled when RST falls at the rising edge of cycle 2, but the input legs
+stay closed until SMP falls at the falling edge of the same cycle. **VIN must
+be held until SMP has fallen.** An input that falls while SMP is still high
+pulls the floating top plate below VSS, and the sample loses 23 to 87 LSB
+(track bench, early_fall_err_lsb). A fall 2 ns after SMP costs nothing
+measurable (track_hold row).
+
+The ports of `dac_reset` are `VTOP VX VH VCM RST VDD VSS`. VDD was added to
+the plan's port list for the gate booster.
+
+## Results
+
+Every figure below comes from the schematic with the kit's corner models, in
+the run `signoff run signoff/plasar.toml` (bench and corner named), with three
+fixed-seed mismatch samples a corner where the row asks for them. The corners
+are typ (1.2 V, 27 C), slow_hot and fast_hot (125 C), and slow_cold and
+fast_cold (-40 C), at the supply that the locked corners give.
+
+| row | limit | result | bench, where |
+|---|---|---|---|
+| conv_typ: largest error of eight mid-code inputs | 1 LSB | 0 LSB | conv, typ |
+| conv_corners: the same, every corner, mismatch | 2 LSB | 1 LSB | conv, every corner |
+| comp_noise: comparator input-referred noise, estimated from .noise | 0.25 LSB | 0.221 LSB | comp, fast_hot |
+| settle: MSB transition at the top plate to 0.5 LSB | 30 ns | 17.35 ns | settle, slow_cold |
+| power: supply and reference current at 1 MS/s, logic as kit cells | 160 uA | 52.6 uA | power, typ |
+| dnl_yield, sndr, model_agree | | not built | model |
+| logic_bench: failures and unknown outputs | 0 | 0 | logic (Icarus) |
+| flow_setup, flow_hold, flow_route | | not built | flow |
+
+The project adds rows for the findings of the design review.
+
+| row | limit | result | bench, where |
+|---|---|---|---|
+| conv_step: error after 893 LSB steps both ways | 2 LSB | 1 LSB | conv, every corner |
+| conv_first: first conversion after reset against the second | 0 codes | 0 codes | conv, every corner |
+| track: sampling error after a 0.84 V step | 0.25 LSB | -0.066 LSB | track, slow_cold |
+| track_hold: VIN falls 2 ns after SMP | 0.25 LSB | 0.0002 LSB | track, fast_hot |
+| reset_pedestal: pedestal left after the replica | 0.2 LSB | -0.028 LSB | reset, slow_cold |
+| leak: charge lost through the off VTOP switch in the first trial | 0.25 LSB | 0.122 LSB | leak, fast_hot |
+| latch_decide: decision time at 0.42 mV | 20 ns | 17.6 ns | latch_speed, slow_hot |
+| latch_wrong: wrong decisions at 0.42 mV | 0 | 0 | latch_speed, every corner |
+
+The comparator's offset is not judged by a row. The offset bench gave a sigma
+of 0.70 LSB over 30 seeds at typ against a budget of 0.5 LSB, and the item is
+on the pending list.
+
+## Use
+
+The sign-off tool `signoff` is required. It runs the benches at the corners,
+holds every figure to its limit and prints a verdict on its last line. Only
+SIGNOFF PASS is signed off. While items stay on the pending list, the verdict
+is SIGNOFF OPEN. The machine must also have ngspice with the kit's OSDI models
+under PDK_ROOT, Verilator, Icarus Verilog, Yosys and Python 3.
+
+```
+make conv     # the eight conversions at typical, printing codes and errors
+make test     # the measurement scripts' tests, then signoff run on every configuration
+```
+
+Both build the logic from source first. `make test` installs pytest if it is
+missing, and `.ci/run` installs the rest of what it uses before it calls
+`make test`.
+
+## Open items
+
+`signoff/pending` lists every row that is not met and every part that is not
+built. `make test` prints it after the sign-off runs.
