@@ -97,9 +97,10 @@ let latch_lsb = sqrt($sv_latch/(2*t_int))/$a_conv/$lsb
 let noise_lsb_1g = sqrt($pre_1g^2 + latch_lsb^2)
 let noise_lsb_10g = sqrt($pre_10g^2 + latch_lsb^2)
 let noise_lsb = noise_lsb_10g
+let noise_band_pct = (noise_lsb_10g / noise_lsb_1g - 1) * 100
 let t_int_ns = t_int*1e9
 let preamp_lsb = $pre_10g
 echo "noise_lsb is an estimate from .noise: preamp output noise over its gain, plus the latch pair over its integration window"
-print preamp_lsb latch_lsb t_int_ns noise_lsb_1g noise_lsb_10g noise_lsb
+print preamp_lsb latch_lsb t_int_ns noise_lsb_1g noise_lsb_10g noise_lsb noise_band_pct
 .endc
 .end

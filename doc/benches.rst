@@ -12,7 +12,7 @@ deck          figures                                   rows                    
 ============= ========================================= =============================== ==========================
 conv          err_lsb, first_diff, step_err_lsb,        conv_typ, conv_corners,         typ, and every corner with
               residue, lowest VTOP and VX               conv_step, conv_first           three samples
-comp          noise_lsb (1 GHz and 10 GHz), gain,       comp_noise                      every corner
+comp          noise_lsb (1 GHz and 10 GHz), gain,       comp_noise, noise_band          every corner
               cratio, tail margin
 settle        t_settle_ns                               settle                          slow_cold
 power         i_total_ua                                power                           typ

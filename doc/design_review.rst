@@ -90,7 +90,8 @@ Findings and coverage
      - Figure from the preamp's output noise over its gain with VTOP at VCM,
        plus the latch pair at its evaluation bias, both estimates.
      - ``comp`` bench at every corner prints the figure for sweeps ending at
-       1 GHz and 10 GHz: 0.213 and 0.221 LSB at fast_hot.
+       1 GHz and 10 GHz: 0.213 and 0.221 LSB at fast_hot. Project row
+       ``noise_band`` holds the difference within 10 %: 3.9 % at fast_hot.
    * - R9
      - The bootswitch legs cannot keep every terminal pair within VDD + 0.1 V.
      - serious

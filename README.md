@@ -71,9 +71,10 @@ fifteenth rising edge after release (cycle 13).
 VIN is sampled when RST falls at the rising edge of cycle 2, but the input legs
 stay closed until SMP falls at the falling edge of the same cycle. **VIN must
 be held until SMP has fallen.** An input that falls while SMP is still high
-pulls the floating top plate below VSS, and the sample loses 23 to 87 LSB
-(track bench, early_fall_err_lsb). A fall 2 ns after SMP costs nothing
-measurable (track_hold row).
+pulls the floating top plate below VSS, and the sample loses 69 LSB at
+slow_cold and 83 LSB at fast_hot for a fall from 0.84 V to 0.06 V (track
+bench, early_fall_err_lsb). The same fall 2 ns after SMP costs below
+0.001 LSB (track_hold row).
 
 The ports of `dac_reset` are `VTOP VX VH VCM RST VDD VSS`. VDD was added to
 the plan's port list for the gate booster.
@@ -83,8 +84,8 @@ the plan's port list for the gate booster.
 Every figure below comes from the schematic with the kit's corner models, in
 the run `signoff run signoff/plasar.toml` (bench and corner named), with three
 fixed-seed mismatch samples a corner where the row asks for them. The corners
-are typ (1.2 V, 27 C), slow_hot and fast_hot (125 C), and slow_cold and
-fast_cold (-40 C), at the supply that the locked corners give.
+are typ (1.2 V, 27 C), slow_hot and slow_cold (1.08 V, 125 C and -40 C), and
+fast_hot and fast_cold (1.32 V, 125 C and -40 C).
 
 | row | limit | result | bench, where |
 |---|---|---|---|
@@ -105,6 +106,7 @@ The project adds rows for the findings of the design review.
 | conv_first: first conversion after reset against the second | 0 codes | 0 codes | conv, every corner |
 | track: sampling error after a 0.84 V step | 0.25 LSB | -0.066 LSB | track, slow_cold |
 | track_hold: VIN falls 2 ns after SMP | 0.25 LSB | 0.0002 LSB | track, fast_hot |
+| noise_band: noise figure with a 10 GHz sweep over a 1 GHz one, less one | 10 % | 3.9 % | comp, fast_hot |
 | reset_pedestal: pedestal left after the replica | 0.2 LSB | -0.028 LSB | reset, slow_cold |
 | leak: charge lost through the off VTOP switch in the first trial | 0.25 LSB | 0.122 LSB | leak, fast_hot |
 | latch_decide: decision time at 0.42 mV | 20 ns | 17.6 ns | latch_speed, slow_hot |
