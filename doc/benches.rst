@@ -30,14 +30,14 @@ logic_io      edges and levels of sar_io                no row                  
 CPU time
 --------
 
-The times below are the wall time of each run in the sign-off run on a machine
+The times below are the wall time of each run in the sign-off runs on a machine
 with 8 cores, with up to 8 runs at once, so they are close to the CPU time of
 one core. Each ngspice run uses one thread.
 
 ============= ================================================ ===================
 deck          corner                                           seconds a run
 ============= ================================================ ===================
-power         typ                                              946 (dev run)
+power         typ                                              877
 conv          typ                                              190
 conv          typ, three samples                               186 to 188
 conv          slow_hot, three samples                          168 to 170
@@ -53,4 +53,5 @@ latch_speed   every corner                                     1 to 2
 ============= ================================================ ===================
 
 The power run sets the length of the whole sign-off run, because it starts
-after the conversions and runs alone for most of its time.
+after the conversions and runs alone for most of its time. In a clean clone
+``.ci/run`` took 19.5 minutes, of which the sign-off's rows took 1158 s.
