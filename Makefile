@@ -9,7 +9,7 @@ VVP ?= vvp
 LOGIC_RTL := rtl/sar_ctrl.sv rtl/sar_logic.sv
 LOGIC_OBJ := $(BUILD)/sar_logic_obj_dir
 
-.PHONY: all logic logic-bench cells conv test signoff clean python-deps
+.PHONY: all logic logic-bench cells conv crossings test signoff clean python-deps
 
 all: logic cells
 
@@ -61,9 +61,16 @@ conv: logic
 	signoff sim signoff/plasar.toml conv --corner typ --samples 0 --out $(BUILD)/conv
 	@cat $(BUILD)/conv/spec/conv/typ/post.log
 
-# pytest is the only package that the tests import
+# Block benches at the crossings of the ranges, outside CI (doc/crossings.rst)
+crossings: logic
+	signoff run crossings/plasar_crossings.toml
+
+# Python packages that the scripts and tests import
+PYTHON_PACKAGES := pytest gdstk numpy scipy matplotlib klayout
+
 python-deps:
-	@python3 -c 'import pytest' 2>/dev/null || python3 -m pip install --quiet --disable-pip-version-check --no-cache-dir pytest
+	@python3 -c 'import pytest, gdstk, numpy, scipy, matplotlib, klayout.db' 2>/dev/null \
+	  || python3 -m pip install --quiet --disable-pip-version-check --no-cache-dir $(PYTHON_PACKAGES)
 
 # Tests: the measurement scripts, then sign-off of every configuration
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

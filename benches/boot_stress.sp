@@ -66,7 +66,8 @@ CBU bu 0 1p
 
 .tran 0.1n 3095n
 .control
-save v(vin) v(b9) v(b8) v(b7) v(b6) v(b5) v(b4) v(bx) v(vdds) v(vddb) v(smp) v(xboot.gate) v(xboot.top) v(xboot.bot) v(xboot.mid) v(xboot.pgate) v(xboot.smpb) i(vddbs) i(vrout) v(rin) v(rout) v(xbootu.gate) v(bu)
+save v(vtop) v(vx) v(vh) v(vcm) v(vdd) v(rst) v(xrst.gate) v(xrst.top) v(xrst.bot) v(xrst.mid) v(xrst.pgate) v(xrst.rstb)
++ v(vin) v(b9) v(b8) v(b7) v(b6) v(b5) v(b4) v(bx) v(vdds) v(vddb) v(smp) v(xboot.gate) v(xboot.top) v(xboot.bot) v(xboot.mid) v(xboot.pgate) v(xboot.smpb) i(vddbs) i(vrout) v(rin) v(rout) v(xbootu.gate) v(bu)
 let worst = 0
 foreach vi 45 90
 foreach pl 0 90
@@ -142,6 +143,30 @@ if mcore > worst
   let worst = mcore
 end
 
+* dac_reset's booster and switches, every terminal pair but gate to bulk
+* Its gate sits at VCM + VDD while RST is high. RST falls at 2225 ns, and the
+* 5 ns after it are left out as for SMP.
+let rsteady = (time ge 2120n)*(time le 2225n) + (time ge 2230n)*(time le 3095n)
+let reset = 0*time
+foreach pair v(xrst.gate)-v(vtop) v(xrst.gate)-v(vx) v(xrst.gate)-v(vh) v(xrst.gate)-v(vcm) v(vtop)-v(vcm) v(vx)-v(vcm) v(vh)-v(vcm) v(xrst.gate)-v(xrst.top) v(xrst.gate)-v(vdd) v(vdd)-v(xrst.top) v(xrst.rstb) v(xrst.rstb)-v(xrst.bot) v(xrst.bot) v(vdd)-v(xrst.mid) v(xrst.gate)-v(xrst.mid) v(xrst.rstb)-v(xrst.mid) v(xrst.mid) v(xrst.pgate)-v(xrst.top) v(xrst.pgate)-v(xrst.gate) v(xrst.gate)-v(xrst.bot) v(xrst.bot)-v(vcm) v(rst)-v(xrst.bot) v(rst)-v(xrst.pgate) v(xrst.pgate)-v(xrst.bot) v(rst)-v(vdd) v(rst)-v(xrst.rstb) v(xrst.rstb)-v(vdd)
+let stress = abs($pair)
+let reset = (reset + stress + abs(reset - stress))/2
+end
+let mreset = vecmax(reset*rsteady)
+let rover = reset gt lim
+let treset = -1e30
+meas tran treset integ rover from=2100n to=2120n
+if treset < -1e29
+  echo "error: edge measurement failed"
+  quit 1
+end
+let treset = 1e9*treset
+echo "reset_max_v_in{$vi}_pl{$pl} = $&mreset"
+echo "reset_t_over_ns_in{$vi}_pl{$pl} = $&treset"
+if mreset > worst
+  let worst = mreset
+end
+
 * supply current over the judged period
 let iavg = -1e30
 meas tran iavg avg i(vddbs) from=2050n to=3050n
@@ -178,7 +203,9 @@ let startup_vgs = startg - startb
 echo "startup_first_vgs = $&startup_first_vgs"
 echo "startup_vgs = $&startup_vgs"
 let vlimit = lim
+let stress_margin_v = vlimit - worst
 echo "stress_max_v = $&worst"
 echo "stress_limit_v = $&vlimit"
+echo "stress_margin_v = $&stress_margin_v"
 .endc
 .end

@@ -69,6 +69,10 @@ VCO cos 0 pwl(0 0 10n 0 11n 1)
 VCOM cos co 0
 XCO co 0 cap_cmim w=7.0u l=7.0u
 
+* RST starts low, so the top plates and VH float at the operating point
+.ic v(vtopfs)=0.45 v(xfs.vx)=0.45 v(xfs.vh)=0.45 v(vtopk)=0.45 v(xk.vx)=0.45 v(xk.vh)=0.45
++ v(xhfs.vh)=0.45 v(xhk.vh)=0.45
+
 .tran 0.1n 900n
 .control
 save v(vtopfs) v(vtopk) i(vcom) i(b.xhfs.btop) i(b.xhk.btop)

@@ -46,6 +46,9 @@ VRONC ron_cm 0 {0.45 + 0}
 VRONX ron_x 0 {0.45 + 0}
 VRONH ron_h 0 {0.45 + 0}
 
+* RST starts low, so the top plates and VH float at the operating point
+.ic v(vtop)=0.45 v(vx)=0.45 v(vh)=0.45
+
 .tran 0.05n 340n
 .control
 save v(vtop) v(vh) v(vx) v(rst) i(vront)

@@ -39,6 +39,9 @@ XCW_VTOP vtop 0 cparasitic c=10f
 COUTP outp 0 20f
 COUTN outn 0 20f
 
+* RST starts low, so the top plates and VH float at the operating point
+.ic v(vtop)=0.45 v(vx)=0.45 v(vh)=0.45
+
 .control
 save step vtop
 tran 0.05n 220n

@@ -109,11 +109,111 @@ because the LSB drivers are never floated, so the wrapper leaves them out and
 VTOP below VSS at the first trial
 ---------------------------------
 
-When the drivers come on at cycle 3, VTOP dips to about -0.13 V for a few
-nanoseconds before it settles to its first-trial value (``conv`` prints the
-lowest VTOP while RST is low as vtop_held_min). We have not traced which
-driver edge causes it. The dip is well short of the forward voltage of the
-VTOP switch's drain junction, and it does not show in the codes.
+When the drivers come on at cycle 3, VTOP dipped to -0.134 V for about 2 ns
+before it settled to its first-trial value (``conv`` at typ, vtop_held_min,
+input 958.5 LSB). That put the off VTOP switch at VGS = +0.134 V. A trace of
+the cycle-3 edge (a copy of the conv deck at typ, one conversion of 958.5 LSB,
+saving the plates and the driver gates) showed the cause. Every MSB plate sat
+at the sampled input, 0.785 V. At the edge B8..B4 and BX fell to VREFN within
+about 1 ns through their NMOS, while B9 had to rise through a 3.6 um PMOS
+with only 0.9 V of VSG. The falling plates pulled VTOP down, and VTOP pulled
+B9 down with it to 0.33 V before its PMOS took over, so the top plate went
+below VSS.
+
+The B9 PMOS now has three times the usual ratio to its NMOS (10.8 um in two
+fingers). In the same trace the lowest VTOP was then:
+
+=============== =================
+B9 PMOS         lowest VTOP (V)
+=============== =================
+3.6 um          -0.134
+7.2 um          -0.010
+10.8 um         0.088 (final 0.104)
+14.4 um         0.088
+=============== =================
+
+The later trials do not need this, because a bit that falls there falls from
+VREFP while VTOP sits above VCM, and VTOP stays above about 0.03 V. With the
+change, ``conv`` at typ gives vtop_held_min = 0.039 V, and ``settle`` at
+slow_cold fell from 17.35 ns to 9.45 ns.
+
+Operating points of the block testbenches
+-----------------------------------------
+
+The settle, track, reset and leak decks start with RST low, as the
+converter's precharge cycle does, so the gate booster charges first. The top
+plates and VH then float at the operating point, and ngspice found it only
+through its transient fallback (gmin and source stepping both failed). Each
+deck now sets them to VCM with ``.ic``, and every one of them converges by
+dynamic gmin stepping at typ.
+
+The track testbench on the drivers
+----------------------------------
+
+The track deck used ideal switches in place of dac_drivers to hold the
+previous code and to drive a readout level equal to the input. It now drives
+the plates through dac_drivers and kit buffers, as the converter does. The
+drivers can only give VREFP or VREFN, so the readout is an MSB code near the
+input (60/64 of VREF for 0.84 V, 4/64 for 0.06 V), and each case is compared
+with a copy that tracked the same input for 320 ns and was read with the same
+code. The 128 LSB case now starts from the previous conversion's code (827)
+rather than from plates at the previous input. At slow_cold the rising step
+gives -0.085 LSB and the falling one 0.064 LSB (before, -0.066 and 0.042).
+
+Input bound while SMP is high
+-----------------------------
+
+The interface used to say that VIN must hold until SMP falls. That rules out
+the specification's own sine, which moves about 39 mV in the half cycle
+between RST falling and SMP falling. What harms the sample is VTOP pulled
+toward VSS, so the rule is now a bound: VIN may fall by at most 0.3 V in that
+window. The track deck has a case at the bound (0.84 V to 0.54 V, 1 ns after
+RST falls). It gives -0.0006 LSB at slow_cold and -0.041 LSB at fast_hot, with
+VTOP at 0.17 V at its lowest, and the project row ``track_bound`` holds it.
+
+Conversion at fast_hot reads one code low
+-----------------------------------------
+
+In the sign-off run, ``conv`` at fast_hot gave ideal - 1 at every input. The
+inputs sit at k + 0.5 LSB, so the threshold moved by more than half an LSB.
+We traced one conversion of 456.5 LSB at typ and at fast_hot and took, at each
+decision, the input that the residue VTOP - VH implies. It was steady from
+the fourth decision on, so nothing grows during the conversion, and it sat
+0.43 LSB below the input at fast_hot (0.14 LSB at typ). The comparator then
+resolved a residue of -0.1 mV the wrong way at the seventh decision, which
+took the code one lower.
+
+The deck ``sample_offset`` measures the first part on its own. It samples
+456.5 LSB with the cycle map's timing, drives code 456 at cycle 3 and 457 at
+cycle 4, and reads VTOP - VH where the comparator would decide. The one-code
+step gives the gain, so the held input is absolute, with no reference to
+cancel anything. drift_lsb is the change from cycle 4 to cycle 12, which is
+the leakage of VTOP against VH. vin_kick_lsb is the lowest input in the
+20 ns around RST falling.
+
+=========== ============== ============ ============= ==============
+corner      sample_err_lsb drift_lsb    offset_lsb    vin_kick_lsb
+=========== ============== ============ ============= ==============
+typ         -0.255         0.003        -0.252        -23.5
+slow_hot    -0.183         0.001        -0.182        -15.9
+slow_cold   -0.147         0.001        -0.146        -15.1
+fast_hot    -0.435         0.013        -0.423        -31.1
+fast_cold   -0.371         0.007        -0.364        -31.6
+=========== ============== ============ ============= ==============
+
+The leakage of VTOP against VH is 0.013 LSB over the conversion at fast_hot,
+so VTOP and VH are matched in leakage and junctions per farad, and nothing in
+the circuit was changed for it. The error is set at the sampling instant. The
+VTOP switch's charge at RST falling reaches the plates and, through the legs,
+kicks VIN by up to 31 LSB against its 1 kohm source, while VH's charge goes
+into CH. With a 10 ohm source the same deck gave -0.207 LSB at fast_hot, so
+about half of the error comes from the source impedance and half from the
+switch's injection that the replica does not cancel in these conditions (the
+reset deck, with the plates on 20 ohm sources, leaves 0.02 LSB). The offset
+deck without mismatch adds the comparator's own systematic offset:
+0.172 LSB at typ, 0.162 at slow_hot, 0.069 at fast_cold and -0.012 at
+fast_hot (it did not finish at slow_cold, where CMP had not settled by the
+read instant). These figures go into the model's offset.
 
 Power with the logic as kit cells
 ---------------------------------

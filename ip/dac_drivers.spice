@@ -6,14 +6,16 @@
 + VREFP VREFN VDD VSS
 
 * The PMOS sees only 0.9 V of VSG, so it gets twice the NMOS width.
-* B9 sets the MSB step. Its 3.6 um PMOS is 1.2 kohm at slow_cold, about 1.5 ns
-* against 32 Co in series with the rest. The other drivers carry the return
-* current of the same step, so they scale with their capacitors too.
+* B9 sets the MSB step. The other drivers carry the return current of the same
+* step, so they scale with their capacitors too.
 * Widths follow the driven capacitance down to near minimum for 2 Co and below.
 * Bulks stay on the rails, because the plates move between VREFN and VIN.
 
 * B9, 32 Co
-XP9 B9 PG9 VREFP VDD sg13_lv_pmos w=3.6u l=0.13u as=1.224p ad=1.224p ps=7.88u pd=7.88u
+* Its PMOS is three times the usual ratio. In the first trial B9 rises from
+* the sampled input while B8..B4 and BX fall, and a PMOS of 3.6 um lost that
+* race, so VTOP dipped to -0.134 V at typ and the off VTOP switch conducted.
+XP9 B9 PG9 VREFP VDD sg13_lv_pmos w=10.8u l=0.13u ng=2 as=3.672p ad=1.836p ps=22.96u pd=11.48u
 XN9 B9 NG9 VREFN VSS sg13_lv_nmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u
 
 * B8, 16 Co

@@ -18,4 +18,13 @@ XM2 OUTP INN TAIL TAIL sg13_lv_pmos w=128u l=0.5u ng=16 as=26.72p ad=24.32p ps=1
 XR1 OUTP VSS VSS rppd w=1u l=190u b=0
 XR2 OUTN VSS VSS rppd w=1u l=190u b=0
 
+* output clamp
+* Off near balance. A full-scale MSB step puts the whole tail into one load,
+* whose output then rose to 0.97 V at slow, -40 C and 1.32 V, left its input
+* device in triode with the drain junction near forward bias, and took over
+* 30 ns to recover while VH drifted with it. The clamp holds the outputs
+* within a threshold of each other.
+XMC1 OUTP OUTP OUTN VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMC2 OUTN OUTN OUTP VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 .ends preamp

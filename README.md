@@ -69,12 +69,16 @@ and the next one starts cycle 0 of the first conversion. Its EOC rises at the
 fifteenth rising edge after release (cycle 13).
 
 VIN is sampled when RST falls at the rising edge of cycle 2, but the input legs
-stay closed until SMP falls at the falling edge of the same cycle. **VIN must
-be held until SMP has fallen.** An input that falls while SMP is still high
-pulls the floating top plate below VSS, and the sample loses 69 LSB at
-slow_cold and 83 LSB at fast_hot for a fall from 0.84 V to 0.06 V (track
-bench, early_fall_err_lsb). The same fall 2 ns after SMP costs below
-0.001 LSB (track_hold row).
+stay closed until SMP falls at the falling edge of the same cycle. **Between
+RST falling and SMP falling, VIN may fall by at most 0.3 V.** The legs still
+move the plates in that half cycle, and a larger fall pulls the floating top
+plate toward VSS until the off reset switch conducts. A fall of 0.3 V right
+after RST falls costs -0.0006 LSB at slow_cold and -0.041 LSB at fast_hot
+(track_bound row, VTOP stays above 0.17 V), while a fall of 0.78 V loses
+70 LSB at slow_cold and 85 LSB at fast_hot (track bench,
+early_fall_err_lsb). A -1 dBFS sine at 500 kHz moves about 39 mV in that
+window. After SMP has fallen VIN is free, and a 0.78 V fall 2 ns later costs
+below 0.01 LSB (track_hold row).
 
 The ports of `dac_reset` are `VTOP VX VH VCM RST VDD VSS`. VDD was added to
 the plan's port list for the gate booster.
