@@ -9,9 +9,9 @@ VVP ?= vvp
 LOGIC_RTL := rtl/sar_ctrl.sv rtl/sar_logic.sv
 LOGIC_OBJ := $(BUILD)/sar_logic_obj_dir
 
-.PHONY: all logic logic-bench cells conv crossings test signoff clean python-deps
+.PHONY: all logic logic-bench cells layout layout-png conv crossings test signoff clean python-deps
 
-all: logic cells
+all: logic cells layout
 
 # d_cosim library
 # vlnggen names the library after the first argument that ends in .v, so the
@@ -56,8 +56,17 @@ $(CELLS)/sar_ctrl.json: rtl/sar_ctrl.sv scripts/synth_logic.ys
 $(CELLS)/sar_io_cells.spice: $(CELLS)/sar_ctrl.json ip/sar_io.spice scripts/cells_netlist.py
 	python3 scripts/cells_netlist.py $< $(KIT_CELLS)/spice/sg13g2_stdcell.spice ip/sar_io.spice $@
 
+# DAC array GDS, and its picture for the docs
+layout: $(BUILD)/layout/dac_array.gds
+
+$(BUILD)/layout/dac_array.gds: layout/dac_array.py scripts/gen_dac_array.py
+	python3 layout/dac_array.py $@
+
+layout-png: $(BUILD)/layout/dac_array.gds layout/plot_array.py
+	python3 layout/plot_array.py $< doc/dac_array.png
+
 # Main job: the converter at typical, one code per conversion
-conv: logic
+conv: logic layout
 	signoff sim signoff/plasar.toml conv --corner typ --samples 0 --out $(BUILD)/conv
 	@cat $(BUILD)/conv/spec/conv/typ/post.log
 
@@ -75,10 +84,10 @@ python-deps:
 # Tests: the measurement scripts, then sign-off of every configuration
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: logic cells python-deps
+test: logic cells python-deps layout
 	python3 -m pytest -q tests
 	$(MAKE) signoff
 
-signoff: logic cells
+signoff: logic cells layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending | grep .; exit $$status
