@@ -2,9 +2,11 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it,
-and a second reading of the plan raised three more cases (S1 to S3). Each
-finding below has its failing case, its severity, what we changed, and the test
-or run that now covers it. Figures are from the schematic, with the run named.
+and a second reading of the plan raised three more cases (S1 to S3). After the
+first cut, the plan for the layout, model and flow had a second round (L1 to
+L5). Each finding below has its failing case, its severity, what we changed,
+and the test or run that now covers it. Figures are from the schematic unless
+they name the extracted array, with the run named.
 Where nothing covers a finding yet, the table says so, and the item is on the
 pending list (``signoff/pending``).
 
@@ -51,8 +53,11 @@ Findings and coverage
      - blocker
      - LSB bank and Cs as one block at a side of the core, Cs trimmed to the
        extracted target, unit raised to 7.0 um.
-     - Not covered yet: the array is not drawn and the model is not built. The
-       schematic carries an estimated 0.2 fF of C_TX.
+     - The array is drawn (``doc/layout.rst``) and the extraction report
+       prints C_TX: 0.73 fF, with Cs trimmed so that Cs + C_TX = C_L/15
+       (project row ``bridge_trim``, 0.037 fF at typ). The couplings from
+       VTOP to B3..B0 are below 0.1 aF. The model and its C_TX test are not
+       built yet.
    * - R5
      - Only the preamp's offset was budgeted, and a fast latch pair added about
        1.75 LSB of sigma.
@@ -97,14 +102,15 @@ Findings and coverage
      - serious
      - Steady-state bound on VGS, VGD and VDS, gate to bulk exempt while on,
        time above it recorded.
-     - ``boot_stress`` at fast_cold: 1.34 V of 1.42 V, 0 ns above the bound on
-       the legs, 0.08 to 0.11 ns on the core.
+     - Project row ``boot_stress`` at fast_cold, now with dac_reset's booster
+       and switches: 0.077 V of margin (1.343 V of 1.42 V), 0 ns above the
+       bound on the legs, 0.08 to 0.11 ns on the cores' turn-on edges.
    * - R10
      - Cs of 6.713 um was off the 5 nm grid.
      - minor
      - Cs of 7.230 um for the 7.0 um unit.
-     - ``ip/dac_array.spice`` (generated). DRC of the drawn array is not built
-       yet.
+     - DRC of the drawn array in ``signoff/dac_array.toml``: 0 markers, with
+       Cs now at 7.345 um on the grid.
    * - R11
      - The eighth DC input lay above 15 VREF/16.
      - minor
@@ -142,8 +148,50 @@ Findings and coverage
      - An input that falls after the sampling instant but before SMP opens
        pulls the floating VTOP negative and loses charge.
      - serious
-     - VIN must hold from the sampling instant until SMP is low (falling edge
-       of cycle 2). This is an interface rule in the README.
+     - VIN may fall by at most 0.3 V from the sampling instant until SMP is
+       low (falling edge of cycle 2), an interface rule in the README (L4).
      - Project row ``track_hold`` at slow_cold and fast_hot: a fall 2 ns after
        SMP opens costs below 0.001 LSB. The same bench prints a fall while SMP
        is still high, which costs 69 LSB at slow_cold and 83 LSB at fast_hot.
+   * - L1
+     - DNL taken from the model's noisy ramp scatters by about 0.19 LSB, so
+       the fixed-seed yield row fails about one run in five.
+     - serious
+     - DNL, INL and missing codes from noise-free transition levels. Noise
+       and kT/C enter SNDR alone.
+     - Not covered yet: the model is not built.
+   * - L2
+     - Each coupling held on its own let the sum move the mid-scale carry by
+       0.3 LSB or more, and C_TX below 0.3 fF was out of reach.
+     - serious
+     - One limit on the array: systematic DNL at the mid-scale and 16-code
+       carries at most 0.1 LSB. Identical pitch cell, no trunk under
+       TopMetal1, Cs trimmed to C_L/15.
+     - Row ``array_dnl`` of ``signoff/dac_array.toml`` on the extracted
+       array, over all 63 carries: 0.0072 LSB at typ, 0.046 LSB at
+       slow_cold and 0.042 LSB at fast_hot. The edge units were given stubs
+       so that every MSB unit carries the same coupling to VTOP within 5 aF
+       (``doc/layout.rst``).
+   * - L3
+     - The agreement search and the second configuration take CI to 30 to
+       34 minutes.
+     - minor
+     - The judged conversion stops after bit 9, and the search brackets the
+       model's value.
+     - Not covered yet: the agreement bench is not built. The array's own
+       configuration takes about 10 s of CPU time.
+   * - L4
+     - "VIN must hold until SMP falls" forbids the specification's sine.
+     - minor
+     - A bound: VIN may fall by at most 0.3 V between RST falling and SMP
+       falling.
+     - Project row ``track_bound`` at slow_cold and fast_hot: -0.0006 and
+       -0.041 LSB, with VTOP at 0.17 V at its lowest.
+   * - L5
+     - VTOP dipped to -0.134 V at the first trial, which turned the off VTOP
+       switch on.
+     - minor
+     - Traced to the B9 PMOS losing the race against the falling plates at
+       cycle 3. It is now three times the usual ratio to its NMOS.
+     - ``conv`` prints vtop_held_min: 0.039 V at typ on the extracted array.
+       The leak row keeps its steady case at fast_hot.

@@ -106,12 +106,11 @@ Results
 =================== ============ ================================================
 GDS                 violations   run
 =================== ============ ================================================
-dac_array.gds       not measured the array had not been drawn when this page was
-                                 written, so ``build/layout/dac_array.gds`` did
-                                 not exist
+dac_array.gds       0            ``signoff run signoff/dac_array.toml``, bench
+                                 ``layout_rules`` at typ
 =================== ============ ================================================
 
-Until the array is drawn, the bench fails because its GDS is missing. Once it
-is, the figure comes from the drawn GDS in the run ``signoff run
-signoff/dac_array.toml`` (bench ``layout_rules``, at typ only, since no corner
-changes geometry).
+The array has no N+ area, so LU.b has nothing to measure there, and the script
+says so. Its Metal3 buses, Metal4 stubs and Metal5 plates are wider than
+0.39 um and keep the wide-line spacing everywhere. It has no Metal1, no wide
+Metal2 and no TopMetal2.

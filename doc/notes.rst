@@ -137,6 +137,22 @@ VREFP while VTOP sits above VCM, and VTOP stays above about 0.03 V. With the
 change, ``conv`` at typ gives vtop_held_min = 0.039 V, and ``settle`` at
 slow_cold fell from 17.35 ns to 9.45 ns.
 
+Preamp overload after the MSB step
+----------------------------------
+
+The crossings run (``doc/crossings.rst``) missed settle at ss, 1.32 V and
+-40 C with 32.2 ns, and ``settle`` at typ gave 33.9 ns and at fast_hot
+47.4 ns, although the row (slow_cold alone) was met. VTOP itself had settled
+within 10 ns, and a drift of a few mV with a time constant of about 20 ns
+followed, with VH drifting about ten times as much. Decoupling the bias mirror
+changed nothing, and ideal 50 kohm loads in place of the rppd resistors gave
+5.6 ns. The MSB step puts the whole tail into one load, whose output rose to
+0.97 V, and the input device on that side then sat in triode with its drain
+junction near forward bias. The preamp now has a clamp of two diode-connected
+NMOS (1/0.5 um) between its outputs, which is off near balance. settle gives
+14.85 ns at typ and 12.4 ns at slow_cold (extracted array), comp at fast_hot
+0.2198 LSB (0.2210 before) and latch_speed at slow_hot 17.6 ns, unchanged.
+
 Operating points of the block testbenches
 -----------------------------------------
 

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Picture of the drawn DAC array from its GDS, for the docs."""
 
+import pathlib
 import sys
 
 import gdstk
@@ -10,12 +11,15 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.collections import PolyCollection  # noqa: E402
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import dac_array  # noqa: E402
+
 # layer, colour, opacity, drawn bottom first
 LAYERS = [
-    ((10, 0), "tab:green", 0.8, "Metal2 trunks"),
-    ((30, 0), "tab:gray", 0.8, "Metal3 buses"),
-    ((50, 0), "tab:purple", 0.8, "Metal4 stubs"),
-    ((67, 0), "tab:blue", 0.35, "Metal5 bottom plates"),
+    ((10, 0), "tab:gray", 0.8, "Metal2 buses"),
+    ((30, 0), "tab:green", 0.8, "Metal3 tracks"),
+    ((50, 0), "tab:purple", 0.8, "Metal4 jogs"),
+    ((67, 0), "tab:blue", 0.35, "Metal5 plates and shields"),
     ((36, 0), "tab:orange", 0.5, "MIM"),
     ((126, 0), "tab:red", 0.3, "TopMetal1"),
 ]
@@ -34,8 +38,15 @@ def main(gds, png):
             raise SystemExit(f"plot_array: {gds} has nothing on layer {layer[0]}/{layer[1]}")
         axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=alpha, label=name))
     for label in cell.labels:
-        if label.text in ("VTOP", "VX"):
-            axes.annotate(label.text, label.origin, ha="center", va="center", fontsize=8, weight="bold")
+        if label.text in ("VTOP", "VX", "VSS"):
+            axes.annotate(label.text, label.origin, ha="center", va="center", fontsize=7, weight="bold")
+
+    # bank of each unit, as in the floorplan of layout/dac_array.py
+    names = dac_array.TOKENS | {"S": "Cs"}
+    for (column, row), token in dac_array.floorplan().items():
+        if token != ".":
+            x, y = dac_array.centre(column, row)
+            axes.annotate(names[token], (x / 1000, y / 1000), ha="center", va="center", fontsize=5)
     (x0, y0), (x1, y1) = cell.bounding_box()
     axes.set_xlim(x0 - 2, x1 + 2)
     axes.set_ylim(y0 - 2, y1 + 2)

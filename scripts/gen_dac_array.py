@@ -5,7 +5,7 @@ import pathlib
 import sys
 
 UNIT_UM = 7.0
-BRIDGE_UM = 7.265  # Cs + C_TX = C_L/15 on the extracted array, on the 5 nm grid (doc/layout.rst)
+BRIDGE_UM = 7.345  # Cs + C_TX = C_L/15 on the extracted array, on the 5 nm grid (doc/layout.rst)
 
 # bank, plate net, bottom net, units
 BANKS = [

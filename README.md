@@ -9,9 +9,12 @@ bottom plates of the MSB bank. The conversion control is SystemVerilog, run in
 ngspice through d_cosim and Verilator, and every analog block is a hand-written
 SPICE subcircuit on the kit's devices.
 
-This is a first cut. It converts at every corner on the schematic, but the array
-is not drawn yet, the Python model and the logic's OpenROAD flow are not built,
-and the comparator's offset misses its budget. The open items are listed in
+The DAC array is drawn (a gdstk script), clean in the kit's DRC and in LVS, and
+every converter testbench simulates its extraction. The other blocks are
+schematics with junction areas and estimated wire loads. The Python model and
+the logic's OpenROAD flow are not built yet, and two budgets are missed: the
+sampled input's systematic offset at the fast corners, and the comparator's
+offset. The open items are listed in
 `signoff/pending`.
 
 ## Block diagram
@@ -19,7 +22,9 @@ and the comparator's offset misses its budget. The open items are listed in
 ```
             SMP                        VTOP (MSB top plates)
  VIN ──1k── bootswitch ─ B9..B4,BX ─┬─ dac_array ─┬─────────────► preamp ─► latch ─► CMP
-            (7 legs)                │  64 Co      │  Cs            ▲ INP         │
+            (7 legs)                │  (drawn,    │  Cs            ▲ INP         │
+                                    │  extracted) │                │             │
+                                    │  64 Co      │                │             │
  VREFP ─┬─ dac_drivers ─ B9..B0,BX ─┘  VX ─ 16 Co ┘                │ INN = VH    │
  VREFN ─┘   (11 split-gate inverters)                              │            CLKC
  VCM ─────── dac_reset (RST, boosted gate): VTOP, VX, VH to VCM ───┘             │
@@ -33,7 +38,8 @@ comparator inputs alike.
 
 | file | block |
 |---|---|
-| `ip/dac_array.spice` | 81 cap_cmim units of 7 x 7 um, bridge of 7.23 x 7.23 um (written by `scripts/gen_dac_array.py`) |
+| `ip/dac_array.spice` | 81 cap_cmim units of 7 x 7 um, bridge of 7.345 x 7.345 um (written by `scripts/gen_dac_array.py`) |
+| `layout/dac_array.py` | the array's layout, written as `build/layout/dac_array.gds` (`make layout`) |
 | `ip/dac_drivers.spice` | split-gate inverters from each bottom plate to VREFP and VREFN |
 | `ip/bootswitch.spice` | bootstrap core and seven NMOS legs |
 | `ip/dac_reset.spice` | VTOP, VX and VH switches with their gate booster, hold capacitor CH |
@@ -43,9 +49,14 @@ comparator inputs alike.
 | `ip/plasar_core.spice` | the converter |
 | `rtl/sar_ctrl.sv` | conversion control |
 
-The design is described in `doc/front_end.rst`, `doc/comparator.rst` and
-`doc/logic.rst`. `doc/design_review.rst` keeps the findings of the design
-review and their coverage, and `doc/notes.rst` the design failures met so far.
+The design is described in `doc/front_end.rst`, `doc/comparator.rst`,
+`doc/logic.rst` and `doc/layout.rst`, with the array's capacitances in
+`doc/capacitance.rst` and the project's own layout rule script in
+`doc/layout_rules.rst`. `doc/design_review.rst` keeps the findings of the
+design review and their coverage, `doc/crossings.rst` the blocks' runs at the
+crossings of the ranges, and `doc/notes.rst` the design failures met so far.
+
+![The drawn DAC array](doc/dac_array.png)
 
 ## Interface
 
@@ -129,13 +140,16 @@ is SIGNOFF OPEN. The machine must also have ngspice with the kit's OSDI models
 under PDK_ROOT, Verilator, Icarus Verilog, Yosys and Python 3.
 
 ```
-make conv     # the eight conversions at typical, printing codes and errors
-make test     # the measurement scripts' tests, then signoff run on every configuration
+make conv       # the eight conversions at typical, printing codes and errors
+make layout     # the DAC array's GDS under build/layout
+make test       # the measurement scripts' tests, then signoff run on every configuration
+make crossings  # the block testbenches at the crossings of the ranges, outside CI
 ```
 
-Both build the logic from source first. `make test` installs pytest if it is
-missing, and `.ci/run` installs the rest of what it uses before it calls
-`make test`.
+They build the logic and the layout from source first. `make test` installs
+the Python packages that the scripts import (pytest, gdstk, numpy, scipy,
+matplotlib and klayout) if one is missing, and `.ci/run` installs the rest of
+what it uses before it calls `make test`.
 
 ## Open items
 
