@@ -18,12 +18,17 @@ settle        t_settle_ns                               settle                  
 power         i_total_ua                                power                           typ
 reset         pedestal_lsb, r_top_ohm                   reset_pedestal                  every corner
 leak          leak_lsb                                  leak                            fast_hot
-track         track_err_lsb, hold_fall_err_lsb,         track, track_hold               slow_cold, fast_hot
-              early_fall_err_lsb
+track         track_err_lsb, hold_fall_err_lsb,         track, track_hold, track_bound  slow_cold, fast_hot
+              bound_fall_err_lsb, early_fall_err_lsb
 latch_speed   t_decide_ns, wrong                        latch_decide, latch_wrong       every corner
 logic         failures and unknown outputs              logic_bench                     none (Icarus)
-boot_stress   device voltages, leg resistance           no row                          dev runs
+boot_stress   device voltages, leg resistance,          boot_stress                     fast_cold
+              stress_margin_v
+sample_offset sample_err_lsb, drift_lsb, offset_lsb     sample_offset                   every corner
 offset        offset_lsb                                no row                          dev runs, 30 seeds at typ
+array_dnl     dnl_worst_lsb and every carry             array_dnl (dac_array)           typ, slow_cold, fast_hot
+caps          Cj, Cs, C_TX, Cp,MSB, Cp,LSB, C_L         bridge_trim (dac_array)         typ (printed at all three)
+layout_rules  violations                                layout_rules (dac_array)        none (geometry)
 logic_io      edges and levels of sar_io                no row                          dev runs
 ============= ========================================= =============================== ==========================
 
@@ -37,20 +42,30 @@ one core. Each ngspice run uses one thread.
 ============= ================================================ ===================
 deck          corner                                           seconds a run
 ============= ================================================ ===================
-power         typ                                              877
-conv          typ                                              190
-conv          typ, three samples                               186 to 188
-conv          slow_hot, three samples                          168 to 170
-conv          slow_cold, three samples                         172 to 184
-conv          fast_hot, three samples                          166 to 168
-conv          fast_cold, three samples                         178 to 185
-track         slow_cold, fast_hot                              25, 24
-leak          fast_hot                                         11
-reset         every corner                                     2 to 4
-settle        slow_cold                                        3
+power         typ                                              877 (first cut)
+conv          typ                                              263
+conv          typ, three samples                               247 to 265
+conv          slow_hot, three samples                          237 to 242
+conv          slow_cold, three samples                         230 to 253
+conv          fast_hot, three samples                          219 to 231
+conv          fast_cold, three samples                         229 to 244
+boot_stress   fast_cold                                        138
+track         slow_cold, fast_hot                              98, 92
+sample_offset every corner                                     13 to 14
+leak          fast_hot                                         14
+settle        slow_cold                                        5
+reset         every corner                                     3 to 4
 comp          every corner                                     1 to 2
 latch_speed   every corner                                     1 to 2
+array_dnl     typ, slow_cold, fast_hot                         under 1
+caps          typ, slow_cold, fast_hot                         about 2
+layout_rules  none                                             about 2
 ============= ================================================ ===================
+
+The conv runs are about 30 % longer than in the first cut, because the
+extracted array carries every wiring capacitance as its own element. The
+dac_array configuration (DRC, LVS, extraction, its rows and the layout fault)
+takes about 30 s and runs first.
 
 The power run sets the length of the whole sign-off run, because it starts
 after the conversions and runs alone for most of its time. In a clean clone

@@ -275,3 +275,17 @@ VREFP), against 34.7 uA with the logic in d_cosim, so the logic and its clock
 draw about 18 uA. The run over two conversions took 23 minutes of one core,
 so the deck now averages over one. Every conversion has the same input, and
 the figure stayed at 52.6 uA in 16 minutes.
+
+A first conversion one code off at an interim array
+---------------------------------------------------
+
+With an interim layout of the array (since redrawn), one mismatch sample of
+``conv`` at slow_hot gave the first conversion of 65.5 LSB as 65 and the
+second as 66, which fails the project row ``conv_first``. The residues
+before EOC showed that both conversions held the same input within 0.01 LSB
+(65.52 and 65.53 LSB). The comparator, whose offset in that sample put its
+threshold at the input, resolved the bit-1 trial the two ways on residues
+about 10 uV apart. It was a coincidence of that sample,
+not a first-conversion error like the 32 to 47 codes that the row was made
+for. With the redrawn array the same three samples give 0 codes, and the row
+keeps its limit of 0 codes.

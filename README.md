@@ -96,40 +96,58 @@ the plan's port list for the gate booster.
 
 ## Results
 
-Every figure below comes from the schematic with the kit's corner models, in
-the run `signoff run signoff/plasar.toml` (bench and corner named), with three
-fixed-seed mismatch samples a corner where the row asks for them. The corners
-are typ (1.2 V, 27 C), slow_hot and slow_cold (1.08 V, 125 C and -40 C), and
-fast_hot and fast_cold (1.32 V, 125 C and -40 C).
+Every figure below comes from the run `.ci/run` in a clean clone (that is,
+`signoff run` on each configuration), with the kit's corner models and three
+fixed-seed mismatch samples a corner where the row asks for them. The DAC array
+is the extracted layout in every converter testbench, and the other blocks are
+schematics. The corners are typ (1.2 V, 27 C), slow_hot and slow_cold
+(1.08 V, 125 C and -40 C), and fast_hot and fast_cold (1.32 V, 125 C and
+-40 C).
 
 | row | limit | result | bench, where |
 |---|---|---|---|
-| conv_typ: largest error of eight mid-code inputs | 1 LSB | 0 LSB | conv, typ |
-| conv_corners: the same, every corner, mismatch | 2 LSB | 1 LSB | conv, every corner |
-| comp_noise: comparator input-referred noise, estimated from .noise | 0.25 LSB | 0.221 LSB | comp, fast_hot |
-| settle: MSB transition at the top plate to 0.5 LSB | 30 ns | 17.35 ns | settle, slow_cold |
-| power: supply and reference current at 1 MS/s, logic as kit cells | 160 uA | 52.6 uA | power, typ |
+| conv_typ: largest error of eight mid-code inputs | 1 LSB | 0 LSB | conv, typ, extracted array |
+| conv_corners: the same, every corner, mismatch | 2 LSB | 2 LSB | conv, fast_hot sample 1, extracted array |
+| comp_noise: comparator input-referred noise, estimated from .noise | 0.25 LSB | 0.223 LSB | comp, fast_hot |
+| settle: MSB transition at the top plate to 0.5 LSB | 30 ns | 12.4 ns | settle, slow_cold, extracted array |
+| power: supply and reference current at 1 MS/s, logic as kit cells | 160 uA | 52.6 uA (first cut, schematic array) | power, typ |
 | dnl_yield, sndr, model_agree | | not built | model |
 | logic_bench: failures and unknown outputs | 0 | 0 | logic (Icarus) |
 | flow_setup, flow_hold, flow_route | | not built | flow |
+
+The array has its own configuration, `signoff/dac_array.toml`, at typ,
+slow_cold and fast_hot.
+
+| row or check | limit | result | where |
+|---|---|---|---|
+| drc: the kit's KLayout deck | 0 | 0 markers | dac_array |
+| lvs: Magic and netgen against ip/dac_array.spice | match | match | dac_array |
+| array_dnl: systematic DNL at every 16-code carry, no mismatch | 0.1 LSB | 0.046 LSB | array_dnl, slow_cold, extracted |
+| bridge_trim: Cs + C_TX - C_L/15 | 0.11 fF | 0.037 fF | caps, typ, extracted |
+| layout_rules: LU.b and wide-line spacing, the project's own script | 0 | 0 | layout_rules |
 
 The project adds rows for the findings of the design review.
 
 | row | limit | result | bench, where |
 |---|---|---|---|
-| conv_step: error after 893 LSB steps both ways | 2 LSB | 1 LSB | conv, every corner |
-| conv_first: first conversion after reset against the second | 0 codes | 0 codes | conv, every corner |
-| track: sampling error after a 0.84 V step | 0.25 LSB | -0.066 LSB | track, slow_cold |
-| track_hold: VIN falls 2 ns after SMP | 0.25 LSB | 0.0002 LSB | track, fast_hot |
-| noise_band: noise figure with a 10 GHz sweep over a 1 GHz one, less one | 10 % | 3.9 % | comp, fast_hot |
-| reset_pedestal: pedestal left after the replica | 0.2 LSB | -0.028 LSB | reset, slow_cold |
-| leak: charge lost through the off VTOP switch in the first trial | 0.25 LSB | 0.122 LSB | leak, fast_hot |
-| latch_decide: decision time at 0.42 mV | 20 ns | 17.6 ns | latch_speed, slow_hot |
+| conv_step: error after 893 LSB steps both ways | 2 LSB | 2 LSB | conv, fast_hot sample 1, extracted array |
+| conv_first: first conversion after reset against the second | 0 codes | 0 codes | conv, every corner, extracted array |
+| track: sampling error after a 0.84 V step | 0.25 LSB | -0.095 LSB | track, slow_cold |
+| track_hold: VIN falls 2 ns after SMP | 0.25 LSB | 0.006 LSB | track, fast_hot |
+| track_bound: VIN falls 0.3 V while SMP is high | 0.25 LSB | -0.046 LSB | track, fast_hot |
+| noise_band: noise figure with a 10 GHz sweep over a 1 GHz one, less one | 10 % | 3.8 % | comp, fast_hot |
+| reset_pedestal: pedestal left after the replica | 0.2 LSB | 0.077 LSB | reset, fast_hot, extracted array |
+| leak: charge lost through the off VTOP switch in the first trial | 0.25 LSB | 0.104 LSB | leak, fast_hot, extracted array |
+| boot_stress: margin to VDD + 0.1 V of the bootswitch and dac_reset | 0 V | 0.080 V | boot_stress, fast_cold |
+| latch_decide: decision time at 0.42 mV at the preamp input | 20 ns | 17.6 ns | latch_speed, slow_hot |
 | latch_wrong: wrong decisions at 0.42 mV | 0 | 0 | latch_speed, every corner |
+| sample_offset: held input less the input (systematic budget) | 0.3 LSB | -0.354 LSB, missed | sample_offset, fast_hot, extracted array |
 
-The comparator's offset is not judged by a row. The offset bench gave a sigma
-of 0.70 LSB over 30 seeds at typ against a budget of 0.5 LSB, and the item is
-on the pending list.
+sample_offset misses at fast_hot and fast_cold (-0.300 LSB) and is on the
+pending list. It comes from the sampling instant, not from leakage
+(`doc/notes.rst`). The comparator's offset is not judged by a row. The offset
+bench gave a sigma of 0.70 LSB over 30 seeds at typ against a budget of
+0.5 LSB, and the item is on the pending list.
 
 ## Use
 
