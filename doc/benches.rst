@@ -42,7 +42,7 @@ one core. Each ngspice run uses one thread.
 ============= ================================================ ===================
 deck          corner                                           seconds a run
 ============= ================================================ ===================
-power         typ                                              877 (first cut)
+power         typ                                              about 1200
 conv          typ                                              263
 conv          typ, three samples                               247 to 265
 conv          slow_hot, three samples                          237 to 242
@@ -69,4 +69,6 @@ takes about 30 s and runs first.
 
 The power run sets the length of the whole sign-off run, because it starts
 after the conversions and runs alone for most of its time. In a clean clone
-``.ci/run`` took 19.5 minutes, of which the sign-off's rows took 1158 s.
+``.ci/run`` took 27.3 minutes of wall time (90 minutes of CPU), of which the
+converter's rows took 1595 s. Starting the power run first would shorten it,
+which the sign-off tool's order does not allow from the configuration.

@@ -110,7 +110,7 @@ schematics. The corners are typ (1.2 V, 27 C), slow_hot and slow_cold
 | conv_corners: the same, every corner, mismatch | 2 LSB | 2 LSB | conv, fast_hot sample 1, extracted array |
 | comp_noise: comparator input-referred noise, estimated from .noise | 0.25 LSB | 0.223 LSB | comp, fast_hot |
 | settle: MSB transition at the top plate to 0.5 LSB | 30 ns | 12.4 ns | settle, slow_cold, extracted array |
-| power: supply and reference current at 1 MS/s, logic as kit cells | 160 uA | 52.6 uA (first cut, schematic array) | power, typ |
+| power: supply and reference current at 1 MS/s, logic as kit cells | 160 uA | 53.1 uA | power, typ, extracted array |
 | dnl_yield, sndr, model_agree | | not built | model |
 | logic_bench: failures and unknown outputs | 0 | 0 | logic (Icarus) |
 | flow_setup, flow_hold, flow_route | | not built | flow |
