@@ -70,5 +70,4 @@ takes about 30 s and runs first.
 The power run sets the length of the whole sign-off run, because it starts
 after the conversions and runs alone for most of its time. In a clean clone
 ``.ci/run`` took 27.3 minutes of wall time (90 minutes of CPU), of which the
-converter's rows took 1595 s. Starting the power run first would shorten it,
-which the sign-off tool's order does not allow from the configuration.
+converter's rows took 1595 s. The power run was not moved to the front of the run.
