@@ -1,0 +1,1 @@
+"""Behavioural model of Plasar from its extracted capacitances and the front end's figures."""

@@ -1,0 +1,111 @@
+"""ngspice runs of the project's decks at the corner that signoff gives."""
+
+import math
+import os
+import pathlib
+import re
+import subprocess
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+
+class SimulationError(Exception):
+    pass
+
+
+def spiceinit(pdk_root=None):
+    pdk_root = pathlib.Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"))
+    osdi = sorted((pdk_root / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi").glob("*.osdi"))
+    if not osdi:
+        raise SimulationError(f"no compiled device models (*.osdi) under {pdk_root}")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {path}" for path in osdi]
+    return "\n".join(lines) + "\n"
+
+
+def bench_deck(deck, header, netlist):
+    """The deck with its own copies of the project's cells replaced by the corner's netlist."""
+    deck = pathlib.Path(deck)
+    if not deck.is_file():
+        raise SimulationError(f"deck {deck}: no such file")
+    lines = deck.read_text().splitlines()
+    body = [line for line in lines[1:] if not re.match(r"\s*\.include\s+\S*ip/", line, re.IGNORECASE)]
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body]) + "\n"
+
+
+def run(name, text, folder, ngspice="ngspice"):
+    """Run one deck in its own folder and return what it printed as a dict of floats."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    deck, log = folder / f"{name}.sp", folder / f"{name}.log"
+    deck.write_text(text)
+    try:
+        done = subprocess.run([ngspice, "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                              timeout=1800)
+    except FileNotFoundError:
+        raise SimulationError(f"{ngspice}: not found") from None
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{name}: ngspice ran past 30 minutes") from None
+    output = done.stdout + done.stderr
+    log.write_text(output)
+    errors = [line.strip() for line in output.splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)]
+    if done.returncode != 0 or errors:
+        first = errors[0] if errors else "no message"
+        raise SimulationError(f"{name}: ngspice failed (exit {done.returncode}): {first}; see {log}")
+    return printed(output)
+
+
+def printed(output):
+    """Every 'name = value' line; a value that is no number reads as nan."""
+    values = {}
+    for line in output.splitlines():
+        match = re.fullmatch(r"\s*([A-Za-z]\w*)\s*=\s*(\S+)\s*", line)
+        if not match:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            value = math.nan
+        values[match.group(1).lower()] = value
+    return values
+
+
+def figures(values, names, what):
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise SimulationError(f"{what} did not print {', '.join(missing)}")
+    garbled = [name for name in names if not math.isfinite(values[name])]
+    if garbled:
+        raise SimulationError(f"{what} printed {', '.join(garbled)} as no finite number")
+    return {name: values[name] for name in names}
+
+
+FRONT_END = {
+    "comparator_noise_lsb": ("comp", "noise_lsb"),
+    "comparator_offset_lsb": ("offset", "offset_lsb"),
+    "sample_offset_lsb": ("sample_offset", "offset_lsb"),
+}
+
+
+def front_end(header, netlist, folder, ngspice="ngspice", wanted=tuple(FRONT_END)):
+    """Comparator noise and offset and the sampled input's offset, all in LSB at the converter input."""
+    folder = pathlib.Path(folder)
+    found = {}
+    for figure in wanted:
+        bench, name = FRONT_END[figure]
+        text = bench_deck(ROOT / "benches" / f"{bench}.sp", header, netlist)
+        found[figure] = figures(run(bench, text, folder / bench, ngspice), [name], f"the {bench} deck")[name]
+    return found
+
+
+def capacitance(header, instance, folder, ngspice="ngspice"):
+    """Capacitance in fF of one two-terminal kit capacitor line (nodes a and b) at the corner."""
+    omega = 2 * math.pi * 1e6
+    text = "\n".join([
+        "* capacitance of one device", f".include {header}", instance,
+        "va a 0 dc 0 ac 1", "vb b 0 dc 0",
+        ".control", "ac lin 1 1meg 1meg",
+        f"let c_ff = imag(i(vb)) / {omega!r} * 1e15", "print c_ff", ".endc", ".end", ""])
+    values = figures(run("capacitance", text, folder, ngspice), ["c_ff"], "the capacitance deck")
+    return values["c_ff"]
