@@ -9,7 +9,7 @@ VVP ?= vvp
 LOGIC_RTL := rtl/sar_ctrl.sv rtl/sar_logic.sv
 LOGIC_OBJ := $(BUILD)/sar_logic_obj_dir
 
-.PHONY: all logic logic-bench cells layout layout-png conv crossings test signoff clean python-deps
+.PHONY: all logic logic-bench cells layout layout-png conv crossings flow agree-trace datasheet test signoff clean python-deps
 
 all: logic cells layout
 
@@ -70,15 +70,33 @@ conv: logic layout
 	signoff sim signoff/plasar.toml conv --corner typ --samples 0 --out $(BUILD)/conv
 	@cat $(BUILD)/conv/spec/conv/typ/post.log
 
+# SAR logic through the stock OpenROAD flow, into build/flow (doc/flow.rst)
+flow:
+	flow/run.sh && python3 scripts/flow_report.py $(BUILD)/flow
+
+# Datasheet plots from the last sign-off run (make signoff) and the logic in Icarus
+SIGNOFF_RUN := $(BUILD)/signoff/plasar/spec
+
+datasheet: python-deps layout
+	python3 scripts/datasheet_plots.py --model $(SIGNOFF_RUN)/model/slow_hot/model.json \
+	  --values $(SIGNOFF_RUN)/values.csv --gds $(BUILD)/layout/dac_array.gds --out doc --work $(BUILD)/datasheet
+
+# The 64 to 65 transition at fast_hot against the model, outside CI (doc/model.rst)
+agree-trace: logic layout
+	signoff sim signoff/plasar.toml agree --corner fast_hot --out $(BUILD)/agree_fast_hot
+	SIGNOFF_VREF=0.9 SIGNOFF_CORNER=fast_hot python3 -m model.agree --code 65 \
+	  --header $(BUILD)/agree_fast_hot/spec/agree/fast_hot/header.spice \
+	  --netlist $(BUILD)/agree_fast_hot/spec/agree/fast_hot/cells.spice --out $(BUILD)/agree_trace_65
+
 # Block benches at the crossings of the ranges, outside CI (doc/crossings.rst)
 crossings: logic
 	signoff run crossings/plasar_crossings.toml
 
 # Python packages that the scripts and tests import
-PYTHON_PACKAGES := pytest gdstk numpy scipy matplotlib klayout
+PYTHON_PACKAGES := pytest gdstk numpy scipy matplotlib pillow klayout
 
 python-deps:
-	@python3 -c 'import pytest, gdstk, numpy, scipy, matplotlib, klayout.db' 2>/dev/null \
+	@python3 -c 'import pytest, gdstk, numpy, scipy, matplotlib, PIL, klayout.db' 2>/dev/null \
 	  || python3 -m pip install --quiet --disable-pip-version-check --no-cache-dir $(PYTHON_PACKAGES)
 
 # Tests: the measurement scripts, then sign-off of every configuration

@@ -50,7 +50,8 @@ repeat 13
   tran 0.05n 125n
   let level = -1
   meas tran level find v(cmp) at=120n
-  if level lt 0
+  * A low CMP reads a few nV either side of zero.
+  if level lt -0.5
     echo "error: CMP level was not measured"
     quit 1
   end

@@ -5,7 +5,9 @@ Every testbench is a plain ngspice deck under ``benches/``. ``signoff run
 signoff/plasar.toml`` runs each at the corners of its rows, with three
 fixed-seed mismatch samples a corner where a row asks for them, and judges
 the figures that the deck or its script prints. The logic's own testbench runs
-in Icarus (``make logic-bench``).
+in Icarus (``make logic-bench``). Three benches are commands rather than
+decks: ``model`` and ``agree`` (``doc/model.rst``), which run the project's
+decks themselves, and ``flow`` (``doc/flow.rst``).
 
 ============= ========================================= =============================== ==========================
 deck          figures                                   rows                            corners
@@ -25,6 +27,11 @@ logic         failures and unknown outputs              logic_bench             
 boot_stress   device voltages, leg resistance,          boot_stress                     fast_cold
               stress_margin_v
 sample_offset sample_err_lsb, drift_lsb, offset_lsb     sample_offset                   every corner
+model         dnl_yield_pct, sndr_median_db, worst DNL  dnl_yield, sndr, sndr_stretch   slow_hot
+              and INL, ENOB, error shares
+agree         model_lsb, transistor_lsb, carry_diff_lsb model_agree                     every corner
+flow          setup_slack_ns, hold_slack_ns,            flow_setup, flow_hold,          none (own slow and fast
+              route_violations                          flow_route                      Liberty corners)
 offset        offset_lsb                                no row                          dev runs, 30 seeds at typ
 array_dnl     dnl_worst_lsb and every carry             array_dnl (dac_array)           typ, slow_cold, fast_hot
 caps          Cj, Cs, C_TX, Cp,MSB, Cp,LSB, C_L         bridge_trim (dac_array)         typ (printed at all three)
@@ -57,6 +64,9 @@ settle        slow_cold                                        5
 reset         every corner                                     3 to 4
 comp          every corner                                     1 to 2
 latch_speed   every corner                                     1 to 2
+agree         every corner, 10 points, three at once           255 to 328 of CPU
+model         slow_hot                                         about 50
+flow          none                                             about 90 (2 threads)
 array_dnl     typ, slow_cold, fast_hot                         under 1
 caps          typ, slow_cold, fast_hot                         about 2
 layout_rules  none                                             about 2

@@ -159,7 +159,11 @@ Findings and coverage
      - serious
      - DNL, INL and missing codes from noise-free transition levels. Noise
        and kT/C enter SNDR alone.
-     - Not covered yet: the model is not built.
+     - ``model`` bench at slow_hot (``signoff sim``, extracted array): DNL
+       and INL of 500 instances from the noise-free transition levels, worst
+       DNL 0.589 LSB. ``test_noise_stays_out_of_dnl`` in
+       ``tests/test_model.py`` runs 20 instances of an ideal array with the
+       comparator noise on and keeps their DNL within 0.02 LSB of zero.
    * - L2
      - Each coupling held on its own let the sum move the mid-scale carry by
        0.3 LSB or more, and C_TX below 0.3 fF was out of reach.
@@ -178,8 +182,9 @@ Findings and coverage
      - minor
      - The judged conversion stops after bit 9, and the search brackets the
        model's value.
-     - Not covered yet: the agreement bench is not built. The array's own
-       configuration takes about 10 s of CPU time.
+     - ``agree`` bench at every corner: 10 points of about 1.6 us of
+       simulated time each, 255 to 328 s of CPU a corner, three points at once.
+       The array's own configuration takes about 10 s of CPU time.
    * - L4
      - "VIN must hold until SMP falls" forbids the specification's sine.
      - minor

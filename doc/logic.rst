@@ -3,11 +3,12 @@ SAR logic
 
 The SAR logic runs a whole conversion from CLK. ``rtl/sar_ctrl.sv`` counts
 16 cycles per conversion, holds the trial code in a register with a one-hot
-pointer to the bit under test, and uses the falling edge of CLK where the cycle
-map needs a half-cycle step. In ngspice it runs inside d_cosim as a library
-built by Verilator, and ``ip/sar_io.spice`` joins it to the analog blocks
-through XSPICE bridges and kit buffer cells at transistor level, so the edges
-and the buffer current seen by the analog blocks are real.
+pointer to the bit under test, drives the DAC straight from registers, and
+uses the falling edge of CLK where the cycle map needs a half-cycle step. In
+ngspice it runs inside d_cosim as a library built by Verilator, and
+``ip/sar_io.spice`` joins it to the analog blocks through XSPICE bridges and
+kit buffer cells at transistor level, so the edges and the buffer current seen
+by the analog blocks are real.
 
 Cycle map
 ---------
@@ -39,18 +40,55 @@ VREFN       1    1
 off         1    0
 =========== ==== ====
 
-BX sits at VREFN whenever the MSB drivers are on, so PG10 is always high. NG is
-formed as PG masked by the off state, which means PG = 0 with NG = 1 cannot be
-produced by the logic. CLKC is the low phase of CLK gated by a flop that
-changes right after the rising edge, so it has no glitch.
+BX sits at VREFN whenever the MSB drivers are on, so PG10 is always high. CLKC
+is the low phase of CLK gated by a flop that changes right after the rising
+edge, so it has no glitch.
+
+Driver outputs
+--------------
+
+PG and NG have 1.25 ns after the rising edge of CLK at the slow corner,
+including the output buffer (``doc/flow.rst``). Each of them therefore comes
+from a register that is loaded at the rising edge with its value for the new
+cycle, followed by at most one gate. The code register holds the bits at
+VREFP: it takes the next trial code and is cleared for every bit whose driver
+is off, so it is zero for B3..B0 outside cycles 3 to 13 and for B9..B4 outside
+cycles 3 to 15. nmos_off holds the bits of B9..B4 and BX whose NMOS is off,
+which are the bits set in the code register and, while the MSB drivers are
+off, all of them. The
+falling-edge flop msb_release turns the MSB drivers off in the second half of
+cycle 15 through the output gate itself.
+
+=========== =================== ==================================
+Output      Register            Gate in the kit cells
+=========== =================== ==================================
+PG10        none                tied high
+PG9..PG4    code9..code4        NAND with msb_release inverted
+PG3..PG0    code3..code0        inverter
+NG10..NG4   nmos_off10..4       NOR with msb_release
+NG3..NG0    code3..code0        the inverter of PG3..PG0
+=========== =================== ==================================
+
+nmos_off is set wherever the code register is, so PG = 0 with NG = 1 cannot
+be produced by the logic. The registers hold the inverse of PG and NG, so every
+flop still resets to zero and the gate after it gives the reset state. A flop
+that resets to one would cost the same inverter, because the kit's only flop
+with a set input is a scan flop that synthesis does not use.
+
+The outputs were decoded from code, msb_driving, msb_release and active until
+the OpenROAD flow showed them 0.08 ns late at the slow corner. An Icarus run of
+the registered RTL beside the decoded one (commit b0d07d8) with random CMP and
+seven reset pulses, each released on a falling edge, compared every output
+0.1 ns before, at and 0.1 ns after each clock edge over 289 conversions. It
+found no mismatch in 28117 samples.
 
 Reset
 -----
 
 RST_N is asynchronous and active low. In reset SMP and CLKC are low, RST is
 high, every PG and NG is high (all drivers at VREFN), and DOUT and EOC are 0.
-Every flop resets to zero and the outputs are decoded so that the all-zero
-state is this reset state.
+Every flop resets to zero, and each output is its register inverted or
+gated so that the all-zero state is this reset state.
 
 The first rising edge after RST_N is released starts a precharge cycle, which
 is cycle 15 of the map with a code of zero. RST falls, so the gate booster of

@@ -228,8 +228,41 @@ switch's injection that the replica does not cancel in these conditions (the
 reset deck, with the plates on 20 ohm sources, leaves 0.02 LSB). The offset
 deck without mismatch adds the comparator's own systematic offset:
 0.172 LSB at typ, 0.162 at slow_hot, 0.069 at fast_cold and -0.012 at
-fast_hot (it did not finish at slow_cold, where CMP had not settled by the
-read instant). These figures go into the model's offset.
+fast_hot. At slow_cold the deck first stopped with "CMP level was not
+measured", which was read at the time as CMP not settling by the read
+instant. The agree bench met it again and the log showed a low CMP read as
+-2.7 nV, which the deck's check for a missing reading (a level below zero)
+took for no reading. The check now looks for the -1 that the deck sets before
+the measurement. These figures go into the model's offset.
+
+The sampled input's offset budget
+---------------------------------
+
+With the extracted array, offset_lsb of ``sample_offset`` was still -0.354 LSB
+at fast_hot and -0.300 LSB at fast_cold against the 0.3 LSB budget. About half
+of it is the input kick through the 1 kohm source, which the application sets,
+so the fix has to be in the replica. A narrower replica switch puts less
+charge on CH at RST falling, VH then steps less than VTOP, and the difference
+offsets the kick. The reset row holds that difference (the pedestal) to
+0.2 LSB, so the width has room on both sides. Each trial ran ``reset`` and
+``sample_offset`` at every corner in a scratch copy with only XMH changed.
+
+======= ================================ ============================= ================================
+attempt what was tried                   offset_lsb (worst corner)     pedestal_lsb (worst corner)
+======= ================================ ============================= ================================
+1       XMH at 2.1 um, the scaled width  -0.354 (fast_hot), missed     0.077 (fast_hot)
+2       XMH at 1.9 um                    0.046 (fast_cold)             -0.201 (fast_hot), missed
+3       XMH at 2.0 um                    -0.182 (fast_hot)             -0.073 (typ)
+======= ================================ ============================= ================================
+
+Attempt 1 is the sign-off run before this change, with the 10 ohm source
+check described above. Attempt 2 overshot. At fast_hot each 0.1 um moves
+the pedestal by about 0.14 LSB and the offset by about 0.17 LSB, so the two
+rows leave a window from about 1.9 to 2.07 um, and 2.0 um sits near its
+middle. Both rows are met there at every corner. The other corners gave offset_lsb
+of -0.108 (typ), -0.118 (slow_hot), -0.091 (slow_cold) and -0.128 (fast_cold),
+and pedestal_lsb between -0.062 and -0.073. The figures are from the schematic
+blocks with the extracted array.
 
 Power with the logic as kit cells
 ---------------------------------

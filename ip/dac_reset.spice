@@ -38,9 +38,12 @@ XMT VTOP GATE VCM VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.
 XMX VX GATE VCM VSS sg13_lv_nmos w=1.1u l=0.13u as=0.374p ad=0.374p ps=2.88u pd=2.88u
 
 * replica switch and hold capacitor
-* The width is the VTOP switch scaled by CH over the capacitance on VTOP, and
-* checked in the reset testbench for equal steps on VTOP and VH at RST falling.
-XMH VH GATE VCM VSS sg13_lv_nmos w=2.1u l=0.13u as=0.714p ad=0.714p ps=4.88u pd=4.88u
+* The width starts from the VTOP switch scaled by CH over the capacitance on
+* VTOP (2.1 um). It is trimmed to 2.0 um, so VH steps 0.06 LSB less than VTOP
+* at RST falling and offsets the input kick that the 1 kohm source leaves on
+* the held input. That centres both the pedestal and the sampled input's
+* systematic offset at every corner (see doc/notes).
+XMH VH GATE VCM VSS sg13_lv_nmos w=2.0u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCH VH VSS cap_cmim w=40u l=40u
 
 * estimated wire loads

@@ -47,8 +47,14 @@ def main(argv=None):
         front = spice.front_end(header, netlist, out, args.ngspice,
                                 wanted=("comparator_offset_lsb", "sample_offset_lsb"))
         model = predicted_lsb(array, front, vref, args.code)
-        found, points = agree_search.search(header, netlist, out / "search", args.code, model,
-                                            resolution_lsb=args.resolution, ngspice=args.ngspice)
+
+        search = out / "search"
+        search.mkdir(parents=True, exist_ok=True)
+        (search / ".spiceinit").write_text(spice.spiceinit())
+        converter = agree_search.Converter(header, netlist, search, args.code, args.ngspice,
+                                           search / ".spiceinit")
+        found, points = agree_search.search(header, netlist, search, args.code, model,
+                                            resolution_lsb=args.resolution, simulate=converter)
     except (BenchError, dac.ArrayError, spice.SimulationError, dac.cap_report.ReportError,
             agree_search.SearchError) as error:
         print(f"agree: {error}", file=sys.stderr)
@@ -56,6 +62,11 @@ def main(argv=None):
 
     corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
     print(f"agree at {corner}: transition {args.code - 1} to {args.code} after {len(points)} points")
+    for vin, decision in points:
+        side = "at or above" if decision else "below"
+        print(f"  {vin:.4f} LSB reads {side} {args.code}, {converter.cpu_seconds[vin]:.0f} s of CPU")
+    print(f"points = {len(points)}")
+    print(f"cpu_s = {sum(converter.cpu_seconds.values()):.0f}")
     print(f"comparator_offset_lsb = {front['comparator_offset_lsb']:.4f}")
     print(f"sample_offset_lsb = {front['sample_offset_lsb']:.4f}")
     print(f"model_lsb = {model:.4f}")

@@ -11,11 +11,12 @@ SPICE subcircuit on the kit's devices.
 
 The DAC array is drawn (a gdstk script), clean in the kit's DRC and in LVS, and
 every converter testbench simulates its extraction. The other blocks are
-schematics with junction areas and estimated wire loads. The Python model and
-the logic's OpenROAD flow are not built yet, and two budgets are missed: the
-sampled input's systematic offset at the fast corners, and the comparator's
-offset. The open items are listed in
-`signoff/pending`.
+schematics with junction areas and estimated wire loads. A Python model
+predicts linearity and SNDR over capacitor mismatch from the extraction and
+agrees with the whole converter on transistors at every corner, and the
+control logic goes through the kit's OpenROAD flow. The comparator's offset
+misses its budget, and the items still open are listed in `signoff/pending`.
+`doc/datasheet.rst` is the datasheet.
 
 ## Block diagram
 
@@ -48,9 +49,12 @@ comparator inputs alike.
 | `ip/sar_io.spice` | d_cosim instance of the logic, bridges and kit buffer cells |
 | `ip/plasar_core.spice` | the converter |
 | `rtl/sar_ctrl.sv` | conversion control |
+| `model/` | the converter model and the agreement bench (`doc/model.rst`) |
+| `flow/` | configuration, constraints and script of the OpenROAD flow (`doc/flow.rst`) |
 
 The design is described in `doc/front_end.rst`, `doc/comparator.rst`,
-`doc/logic.rst` and `doc/layout.rst`, with the array's capacitances in
+`doc/logic.rst`, `doc/flow.rst`, `doc/model.rst` and `doc/layout.rst`, with
+the testbenches in `doc/benches.rst`, the array's capacitances in
 `doc/capacitance.rst` and the project's own layout rule script in
 `doc/layout_rules.rst`. `doc/design_review.rst` keeps the findings of the
 design review and their coverage, `doc/crossings.rst` the blocks' runs at the
@@ -111,9 +115,14 @@ schematics. The corners are typ (1.2 V, 27 C), slow_hot and slow_cold
 | comp_noise: comparator input-referred noise, estimated from .noise | 0.25 LSB | 0.223 LSB | comp, fast_hot |
 | settle: MSB transition at the top plate to 0.5 LSB | 30 ns | 12.4 ns | settle, slow_cold, extracted array |
 | power: supply and reference current at 1 MS/s, logic as kit cells | 160 uA | 53.1 uA | power, typ, extracted array |
-| dnl_yield, sndr, model_agree | | not built | model |
+| dnl_yield: instances with DNL within 0.6 LSB, 500 instances | 99 % | 100 % | model, slow_hot, extracted array |
+| sndr: median SNDR at -1 dBFS, 500 instances | 57 dB | 59.23 dB | model, slow_hot, extracted array |
+| sndr_stretch: the same (stretch) | 59 dB | 59.23 dB | model, slow_hot, extracted array |
+| model_agree: model against transistors at the 511 to 512 transition | 0.3 LSB | 0.177 LSB | agree, fast_cold, extracted array |
 | logic_bench: failures and unknown outputs | 0 | 0 | logic (Icarus) |
-| flow_setup, flow_hold, flow_route | | not built | flow |
+| flow_setup: worst setup slack, slow and fast Liberty | 0 ns | 0.317 ns | flow, routed layout |
+| flow_hold: worst hold slack, slow and fast Liberty | 0 ns | 0.131 ns | flow, routed layout |
+| flow_route: violations after detailed routing | 0 | 0 | flow, routed layout |
 
 The array has its own configuration, `signoff/dac_array.toml`, at typ,
 slow_cold and fast_hot.
@@ -141,13 +150,11 @@ The project adds rows for the findings of the design review.
 | boot_stress: margin to VDD + 0.1 V of the bootswitch and dac_reset | 0 V | 0.080 V | boot_stress, fast_cold |
 | latch_decide: decision time at 0.42 mV at the preamp input | 20 ns | 17.6 ns | latch_speed, slow_hot |
 | latch_wrong: wrong decisions at 0.42 mV | 0 | 0 | latch_speed, every corner |
-| sample_offset: held input less the input (systematic budget) | 0.3 LSB | -0.354 LSB, missed | sample_offset, fast_hot, extracted array |
+| sample_offset: held input less the input (systematic budget) | 0.3 LSB | -0.182 LSB | sample_offset, fast_hot, extracted array |
 
-sample_offset misses at fast_hot and fast_cold (-0.300 LSB) and is on the
-pending list. It comes from the sampling instant, not from leakage
-(`doc/notes.rst`). The comparator's offset is not judged by a row. The offset
-bench gave a sigma of 0.70 LSB over 30 seeds at typ against a budget of
-0.5 LSB, and the item is on the pending list.
+The comparator's offset is not judged by a row. The offset bench gave a sigma
+of 0.70 LSB over 30 seeds at typ against a budget of 0.5 LSB, and the item is
+on the pending list.
 
 ## Use
 
@@ -162,11 +169,14 @@ make conv       # the eight conversions at typical, printing codes and errors
 make layout     # the DAC array's GDS under build/layout
 make test       # the measurement scripts' tests, then signoff run on every configuration
 make crossings  # the block testbenches at the crossings of the ranges, outside CI
+make flow       # the SAR logic through the OpenROAD flow, printing its slacks
+make datasheet  # the datasheet's plots from the last sign-off run (after make test)
+make agree-trace  # the 64 to 65 transition at fast_hot against the model, outside CI
 ```
 
 They build the logic and the layout from source first. `make test` installs
 the Python packages that the scripts import (pytest, gdstk, numpy, scipy,
-matplotlib and klayout) if one is missing, and `.ci/run` installs the rest of
+matplotlib, pillow and klayout) if one is missing, and `.ci/run` installs the rest of
 what it uses before it calls `make test`.
 
 ## Open items
