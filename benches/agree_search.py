@@ -13,6 +13,7 @@ import sys
 import time
 
 sys.path.insert(0, str(pathlib.Path(__file__).parent))
+import cap_report  # noqa: E402
 import conv_codes  # noqa: E402
 from waveform import WaveformError, at, column, crossings, read_table  # noqa: E402
 
@@ -63,16 +64,10 @@ def stop_time(code):
 # Netlist reading
 
 def read_text(path, what):
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise SearchError(f"{what} {path}: no such file")
     try:
-        text = path.read_text(encoding="utf-8")
-    except UnicodeDecodeError:
-        raise SearchError(f"{what} {path}: not a text file") from None
-    if not text.strip() or "\0" in text:
-        raise SearchError(f"{what} {path}: empty or not a SPICE file")
-    return text
+        return cap_report.read_text(path, what)
+    except cap_report.ReportError as error:
+        raise SearchError(str(error)) from None
 
 
 def statements(text):

@@ -136,20 +136,22 @@ the comparator make two decisions on the same input and reads the second one.
 A 13-step binary search over plus or minus 4 mV at the converter input gives
 ``offset_lsb``. Like the noise bench it includes the VH coupling. It has no
 row, and it was run with ``signoff sim`` at typ with the kit's mismatch models
-and seeds 1 to 30. With the present pair the sigma is 0.70 LSB against a
-budget of 0.5 LSB. Without mismatch the bench reads +0.10 LSB.
+and seeds 1 to 30. With the present pair the sigma is 0.89 LSB against a
+budget of 0.5 LSB (0.70 LSB in an earlier run with the schematic array, whose
+different device count gives each seed other draws). Without mismatch the
+bench reads +0.17 LSB.
 
-With the latch's mismatch switched off (in a dev copy of the bench), seeds 1
-to 10 gave 0.27 LSB, so the preamp alone meets its 0.4 LSB and the latch adds
-more than its 0.3 LSB, although its pair is 6 um2. About half of that came from
-the regenerating devices, which first were 0.13 um long. The three attempts on
-this budget are recorded in ``doc/notes.rst``.
+With the latch's mismatch switched off (in a dev copy of the netlist), seeds 1
+to 30 gave 0.70 LSB, and with the preamp's switched off 0.37 LSB. The preamp
+pair is therefore the larger part, because its 0.39 mV reaches the converter
+input multiplied by cratio. The seven attempts on this budget are recorded in
+``doc/notes.rst``.
 
 Open points
 -----------
 
-- The offset sigma (0.70 LSB) is above its 0.5 LSB budget because of the
-  latch. A larger preamp gain would help most, but the output level cannot
-  rise at fast_hot. A larger CH (near the 5.3 pF of VTOP) would lower cratio
+- The offset sigma (0.89 LSB) is above its 0.5 LSB budget, mostly because
+  of the preamp pair through cratio. Neutralization met the budget but broke
+  the settle row (``doc/notes.rst``). A larger CH (near the 5.3 pF of VTOP) would lower cratio
   and help both offset and noise. CH belongs to dac_reset.
 - The noise and offset decks use a cap_cmim for CH, as dac_reset does.

@@ -64,7 +64,7 @@ Findings and coverage
      - serious
      - Offset budget of 0.5 LSB for preamp plus latch over A. Latch pair of
        6 um2, regenerative devices at L = 0.5 um.
-     - ``offset`` deck, 30 seeds at typ: sigma 0.70 LSB, so the budget is
+     - ``offset`` deck, 30 seeds at typ: sigma 0.89 LSB, so the budget is
        still missed (see ``doc/notes.rst``). ``conv_corners`` with three
        samples a corner.
    * - R6

@@ -47,9 +47,10 @@ um2), so a 7 um unit has a sigma of 0.143 %. A bank's deviation is the sum of
 its own units' draws.
 
 The comparator's input-referred offset is the offset deck's nominal figure
-plus a draw with the 0.70 LSB sigma of its 30-seed run at typ. The held input
-is VIN plus the sample_offset deck's figure. Neither changes DNL, INL or SNDR,
-because they move every transition alike.
+plus a draw with the 0.89 LSB sigma of its 30-seed run at typ. The held input
+is VIN plus the sample_offset deck's figure. Both move every transition alike,
+so they leave DNL and INL unchanged and move SNDR by a few hundredths of a dB
+at most, through the codes that the sine reaches at its peaks.
 
 A decision keeps its trial bit when the held input is at least the trial
 code's DAC level less the comparator offset, which is where CMP stays low.

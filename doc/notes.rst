@@ -64,6 +64,47 @@ judges the offset alone. conv_corners and conv_step take three mismatch samples
 a corner and stay within 1 LSB in the sign-off run, so the miss stays on the
 pending list (``offset``) rather than failing a row.
 
+The offset deck was run again on the present schematic with the extracted
+array, seeds 1 to 30 at typ, and gave 0.89 LSB rather than 0.70. The extracted
+array has other devices than the schematic one, so each seed draws other
+values, and the two figures are two samples of the same spread. The same
+seeds with the latch's mismatch switched off (mm_ok=0 on every latch device
+in a dev copy of the netlist) gave 0.70 LSB, and with the preamp's switched
+off 0.37 LSB. The earlier 0.27 LSB came from seeds 1 to 10 alone. So the
+preamp pair is the larger part. Its 0.39 mV reaches the converter input
+multiplied by cratio (1.31 at typ), and most of the excess in cratio is the
+pair's own gate-drain overlap, which the preamp's gain multiplies into VTOP
+and VH. A wider pair alone gains little (cratio 1.86 at 384 um).
+Neutralization caps from each input to the output that moves with it remove
+that charge and bring cratio near 1. Attempts 4 to 7 ran in a scratch copy,
+each at every corner with the comp and latch_speed decks and, where noted,
+settle at slow_cold.
+
+============ ============================================================= ============== =========
+attempt      what was tried                                                sigma (LSB)    status
+============ ============================================================= ============== =========
+4            preamp pair 256/0.5 um, 96 fF neutralization, NMOS pair 4/0.5 0.58           missed
+5            as 4, preamp pair at L = 0.75 um, NMOS pair 4/1 um            not run        missed
+6            as 4, 150 fF neutralization, latch pair 6/2 um                0.46           settle missed
+7            as 6, 135 fF from INP to each output                          not run        missed
+============ ============================================================= ============== =========
+
+Attempt 4 took 21.0 ns to decide at slow_hot and settle at slow_cold took
+46.1 ns. Attempt 5 took 27.1 ns to decide at slow_hot and made one wrong
+decision, so its offset was not run. Attempt 6 meets the offset budget,
+comp_noise (0.127 LSB at fast_hot) and latch_decide (16.6 ns at slow_hot), but
+settle at slow_cold rose from 12.4 to 51.1 ns against its 30 ns row, because
+the caps load the preamp outputs and slow their recovery after the MSB step.
+Wider output clamps (4 and 8 um) did not bring it back. The caps also carry
+the latch's common-mode kick to VTOP and VH. VH has less than half the
+capacitance of VTOP, so the offset without mismatch moved to -1.0 LSB at typ
+and -2.3 LSB at fast_hot. Attempt 7 evened the kick (within 0.13 LSB at every
+corner), but the slower preamp then missed the +0.42 mV decision of
+latch_speed at typ and slow_cold. We keep the present comparator. A larger
+CH, near the capacitance of VTOP, would lower cratio and even the kick without
+loading the preamp, but it moves the replica's width, the pedestal and the
+sampled input's offset with it, and it was not tried.
+
 Reset state and the gate booster
 --------------------------------
 

@@ -16,9 +16,9 @@ SEED = 20261224
 DNL_LIMIT = 0.6
 
 # Comparator offset sigma of the offset deck over 30 mismatch seeds at typ
-# (doc/notes.rst). It moves every transition alike, so it sets the offset
-# error only and leaves DNL, INL and SNDR alone.
-OFFSET_SIGMA_LSB = 0.70
+# (doc/notes.rst). It moves every transition alike, so it leaves DNL and INL
+# alone and SNDR nearly so.
+OFFSET_SIGMA_LSB = 0.89
 
 
 class BenchError(Exception):

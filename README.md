@@ -153,7 +153,7 @@ The project adds rows for the findings of the design review.
 | sample_offset: held input less the input (systematic budget) | 0.3 LSB | -0.182 LSB | sample_offset, fast_hot, extracted array |
 
 The comparator's offset is not judged by a row. The offset bench gave a sigma
-of 0.70 LSB over 30 seeds at typ against a budget of 0.5 LSB, and the item is
+of 0.89 LSB over 30 seeds at typ against a budget of 0.5 LSB, and the item is
 on the pending list.
 
 ## Use
@@ -182,4 +182,17 @@ what it uses before it calls `make test`.
 ## Open items
 
 `signoff/pending` lists every row that is not met and every part that is not
-built. `make test` prints it after the sign-off runs.
+built. `make test` prints it after the sign-off runs. Every row of the
+specification is built and met. One item of the project's own budget stays
+open:
+
+- The comparator's offset sigma is 0.89 LSB (offset deck, 30 seeds at typ,
+  schematic comparator) against the 0.5 LSB that the plan gives preamp and
+  latch. Seven attempts are recorded in `doc/notes.rst`. The one that met it
+  slowed the preamp's recovery and broke the settle row. The converter's rows with
+  mismatch (conv_corners, conv_step) are met with it, and the model draws it
+  into every instance.
+
+Only the DAC array is drawn. The comparator, drivers, bootswitch and reset are
+schematics with estimated wire loads, and their layout is the next step of the
+plan, followed by the differential mode with top-plate sampling.
