@@ -64,9 +64,9 @@ settle        slow_cold                                        5
 reset         every corner                                     3 to 4
 comp          every corner                                     1 to 2
 latch_speed   every corner                                     1 to 2
-agree         every corner, 10 points, three at once           255 to 328 of CPU
-model         slow_hot                                         about 50
-flow          none                                             about 90 (2 threads)
+agree         every corner, 10 points, three at once           222 to 260
+model         slow_hot                                         38
+flow          none                                             173 (2 threads)
 array_dnl     typ, slow_cold, fast_hot                         under 1
 caps          typ, slow_cold, fast_hot                         about 2
 layout_rules  none                                             about 2
@@ -79,5 +79,7 @@ takes about 30 s and runs first.
 
 The power run sets the length of the whole sign-off run, because it starts
 after the conversions and runs alone for most of its time. In a clean clone
-``.ci/run`` took 27.3 minutes of wall time (90 minutes of CPU), of which the
-converter's rows took 1595 s. The power run was not moved to the front of the run.
+``.ci/run`` took 30.4 minutes of wall time (121 minutes of CPU), of which the
+converter's rows took 1739 s. The power run was not moved to the front of the run.
+The agree runs are wall times with three ngspice runs at once. The search
+points alone took 245 to 293 s of CPU a corner.

@@ -37,8 +37,9 @@ Findings and coverage
      - Replica hold node VH on the preamp's INN, reset by a scaled copy of the
        VTOP switch on the same gate.
      - Project row ``reset_pedestal`` at every corner: pedestal after the
-       replica within 0.03 LSB (2.5 LSB without it at typ). The agreement row
-       is not built yet.
+       replica within 0.074 LSB (2.5 LSB without it at typ), with the
+       replica trimmed for the sampled input's offset. Row ``model_agree``
+       at every corner: 0.177 LSB at most.
    * - R3
      - INN on the live VCM pin drew gate charge through 1 kohm after large DAC
        steps, and VCM's droop at sampling differed from its value at the
@@ -183,8 +184,10 @@ Findings and coverage
      - The judged conversion stops after bit 9, and the search brackets the
        model's value.
      - ``agree`` bench at every corner: 10 points of about 1.6 us of
-       simulated time each, 255 to 328 s of CPU a corner, three points at once.
-       The array's own configuration takes about 10 s of CPU time.
+       simulated time each, three at once, 245 to 293 s of CPU and 222 to
+       260 s of wall time a corner in the clean-clone CI run, which took
+       30.4 minutes in all. The array's own configuration takes about 10 s
+       of CPU time.
    * - L4
      - "VIN must hold until SMP falls" forbids the specification's sine.
      - minor

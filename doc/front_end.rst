@@ -108,10 +108,13 @@ precharge cycle) before it starts the first conversion. Without that cycle the
 first conversion after reset sampled with an unboosted gate and was off by 32
 to 47 codes at slow_cold.
 
-The VX switch (1.1 um) and the VH switch (2.1 um) are the VTOP switch scaled by
-the capacitance on their nodes, so the three nodes step alike at RST falling.
+The VX switch (1.1 um) and the VH switch are the VTOP switch scaled by the
+capacitance on their nodes, so the three nodes step alike at RST falling.
 The step on VX then puts no charge across the bridge, and the step on VH
-cancels the one on VTOP at the comparator.
+cancels the one on VTOP at the comparator. The VH switch's scaled width is
+2.1 um. It is drawn at 2.0 um, so VH steps about 0.07 LSB less than VTOP, and
+that remainder offsets the input kick that the 1 kohm source leaves on the
+held input (``doc/notes.rst``, the sampled input's offset budget).
 
 ========= ============= ==========================================================
 device    W/L (um)      role
@@ -128,7 +131,7 @@ XMNP/XMNQ 0.6, 0.3/0.13 gate of XMPT to BOT while RST is high
 XMPP      0.3/0.13      gate of XMPT to TOP while RST is low
 XMT       4/0.13        VTOP switch
 XMX       1.1/0.13      VX switch
-XMH       2.1/0.13      VH switch
+XMH       2.0/0.13      VH switch
 XCH       40 x 40       hold capacitor, 2.41 pF
 ========= ============= ==========================================================
 
@@ -151,7 +154,7 @@ leg voltages above VDD + 0.1 V, turn-on edge    recorded             boot_stress
 core voltages above VDD + 0.1 V, turn-on edge   recorded             boot_stress.sp     0.08 to 0.11 ns (fast_cold)   recorded
 VTOP switch on-resistance at VCM                at most 400 ohm      reset.sp           263 ohm (slow_cold), 308 ohm  met
                                                                                         (slow_hot)
-pedestal after the replica                      at most 0.2 LSB      reset.sp           -0.028 LSB (slow_cold)        met
+pedestal after the replica                      at most 0.2 LSB      reset.sp           -0.073 LSB (typ)              met
 VTOP charge loss, first trial, 62.5 ns          at most 0.25 LSB     leak.sp            0.12 LSB (fast_hot)           met
 VTOP charge loss, 625 ns (check)                at most 0.25 LSB     leak.sp            1.2 LSB (fast_hot)            missed
 tracking, 0.84 V rising step                    at most 0.25 LSB     track.sp           -0.066 LSB (slow_cold)        met
@@ -166,16 +169,17 @@ tracking loop leaves. The plan's 0.9 kohm would not settle a full-scale step
 once VCM's own 1 kohm is counted in the loop (review case S1).
 
 The reset testbench gives the steps at RST falling and the pedestal at every
-corner. Without the replica the pedestal would be 1.8 to 3.3 LSB.
+corner (clean-clone CI run, extracted array). Without the replica the
+pedestal would be 1.8 to 3.3 LSB.
 
 =========== ============ =========== ============== =================== ===========
 corner      VTOP (mV)    VH (mV)     pedestal (LSB) without VH (LSB)    VTOP switch
 =========== ============ =========== ============== =================== ===========
-typ         -2.075       -2.061      -0.018         -2.52               200 ohm
-slow_hot    -1.493       -1.478      -0.018         -1.80               308 ohm
-slow_cold   -1.473       -1.450      -0.028         -1.80               263 ohm
-fast_hot    -2.751       -2.756      0.006          -3.33               205 ohm
-fast_cold   -2.718       -2.715      -0.004         -3.33               155 ohm
+typ         -2.026       -1.967      -0.073         -2.50               200 ohm
+slow_hot    -1.471       -1.419      -0.064         -1.80               308 ohm
+slow_cold   -1.439       -1.381      -0.071         -1.78               263 ohm
+fast_hot    -2.693       -2.643      -0.062         -3.31               205 ohm
+fast_cold   -2.670       -2.617      -0.066         -3.32               155 ohm
 =========== ============ =========== ============== =================== ===========
 
 The leakage testbench holds VTOP at its first-trial value (37 mV at fast_hot for

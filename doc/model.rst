@@ -82,7 +82,7 @@ exits non-zero when any simulation fails.
 Results
 -------
 
-From ``signoff sim signoff/plasar.toml model --corner slow_hot`` on the
+From the model bench in the clean-clone CI run of commit f76cb75, on the
 extracted array, with the comparator and the front end on the schematic:
 
 ==================================== ============
@@ -93,7 +93,7 @@ worst DNL of 500 instances           0.589 LSB
 worst INL of 500 instances           0.334 LSB
 systematic DNL, no mismatch          0.046 LSB
 median SNDR at -1 dBFS               59.23 dB
-lowest SNDR of 500 instances         58.65 dB
+lowest SNDR of 500 instances         58.63 dB
 ENOB of the median instance          9.71 bits
 comparator noise (comp deck)         0.182 LSB
 comparator offset (offset deck)      0.159 LSB
@@ -141,18 +141,19 @@ bracket is at most 0.03 LSB wide. That takes 10 points in four rounds. A
 bracket whose ends read on the same side, or decisions that do not rise with
 the input, fail the bench.
 
-From ``signoff sim signoff/plasar.toml agree --corner C`` on the extracted
-array, with the other blocks on the schematic:
+From the agree bench in the clean-clone CI run of commit f76cb75, on the
+extracted array, with the other blocks on the schematic. The CPU column counts
+the search points alone:
 
 =========== ============ ============ ========== ============ =========== ========
 corner      comparator   sample       model      transistors  difference  CPU
             offset (LSB) offset (LSB) (LSB)      (LSB)        (LSB)       (s)
 =========== ============ ============ ========== ============ =========== ========
-typ         0.167        -0.108       511.940    512.034      +0.094      326
-slow_hot    0.159        -0.118       511.958    511.968      +0.010      255
-slow_cold   0.176        -0.091       511.915    511.863      -0.052      295
-fast_hot    -0.016       -0.182       512.197    512.354      +0.156      n/a
-fast_cold   0.065        -0.128       512.062    512.239      +0.177      328
+typ         0.167        -0.108       511.940    512.034      +0.094      272
+slow_hot    0.159        -0.118       511.958    511.968      +0.010      245
+slow_cold   0.176        -0.091       511.915    511.863      -0.052      287
+fast_hot    -0.016       -0.182       512.197    512.354      +0.156      267
+fast_cold   0.065        -0.128       512.062    512.239      +0.177      293
 =========== ============ ============ ========== ============ =========== ========
 
 The row allows 0.3 LSB. The transistors read slightly above the model at

@@ -114,7 +114,7 @@ schematics. The corners are typ (1.2 V, 27 C), slow_hot and slow_cold
 | conv_corners: the same, every corner, mismatch | 2 LSB | 2 LSB | conv, fast_hot sample 1, extracted array |
 | comp_noise: comparator input-referred noise, estimated from .noise | 0.25 LSB | 0.223 LSB | comp, fast_hot |
 | settle: MSB transition at the top plate to 0.5 LSB | 30 ns | 12.4 ns | settle, slow_cold, extracted array |
-| power: supply and reference current at 1 MS/s, logic as kit cells | 160 uA | 53.1 uA | power, typ, extracted array |
+| power: supply and reference current at 1 MS/s, logic as kit cells | 160 uA | 54.6 uA | power, typ, extracted array |
 | dnl_yield: instances with DNL within 0.6 LSB, 500 instances | 99 % | 100 % | model, slow_hot, extracted array |
 | sndr: median SNDR at -1 dBFS, 500 instances | 57 dB | 59.23 dB | model, slow_hot, extracted array |
 | sndr_stretch: the same (stretch) | 59 dB | 59.23 dB | model, slow_hot, extracted array |
@@ -145,7 +145,7 @@ The project adds rows for the findings of the design review.
 | track_hold: VIN falls 2 ns after SMP | 0.25 LSB | 0.006 LSB | track, fast_hot |
 | track_bound: VIN falls 0.3 V while SMP is high | 0.25 LSB | -0.046 LSB | track, fast_hot |
 | noise_band: noise figure with a 10 GHz sweep over a 1 GHz one, less one | 10 % | 3.8 % | comp, fast_hot |
-| reset_pedestal: pedestal left after the replica | 0.2 LSB | 0.077 LSB | reset, fast_hot, extracted array |
+| reset_pedestal: pedestal left after the replica | 0.2 LSB | -0.073 LSB | reset, typ, extracted array |
 | leak: charge lost through the off VTOP switch in the first trial | 0.25 LSB | 0.104 LSB | leak, fast_hot, extracted array |
 | boot_stress: margin to VDD + 0.1 V of the bootswitch and dac_reset | 0 V | 0.080 V | boot_stress, fast_cold |
 | latch_decide: decision time at 0.42 mV at the preamp input | 20 ns | 17.6 ns | latch_speed, slow_hot |
@@ -160,8 +160,10 @@ on the pending list.
 
 The sign-off tool `signoff` is required. It runs the benches at the corners,
 holds every figure to its limit and prints a verdict on its last line. Only
-SIGNOFF PASS is signed off. While items stay on the pending list, the verdict
-is SIGNOFF OPEN. The machine must also have ngspice with the kit's OSDI models
+SIGNOFF PASS is signed off. A failing check listed in `signoff/pending` gives
+SIGNOFF OPEN. The project's own items (keys without a colon) are printed but
+judged by no check, so the clean-clone run gave SIGNOFF PASS on both
+configurations with the comparator's offset still open. The machine must also have ngspice with the kit's OSDI models
 under PDK_ROOT, Verilator, Icarus Verilog, Yosys and Python 3.
 
 ```
