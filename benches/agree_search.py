@@ -346,12 +346,10 @@ def main(argv=None):
     parser.add_argument("--ngspice", default="ngspice")
     args = parser.parse_args(argv)
     try:
-        header = args.header or os.environ.get("SIGNOFF_HEADER")
-        netlist = args.netlist or os.environ.get("SIGNOFF_NETLIST")
-        out = args.out or os.environ.get("SIGNOFF_DIR")
-        for value, what in ((header, "--header"), (netlist, "--netlist"), (out, "--out")):
-            if not value:
-                raise SearchError(f"no {what} given and its SIGNOFF variable is not set")
+        try:
+            header, netlist, out = cap_report.signoff_paths(args)
+        except cap_report.ReportError as error:
+            raise SearchError(str(error)) from None
         converter = Converter(header, netlist, out, args.code, args.ngspice, args.spiceinit)
         transition, points = search(header, netlist, out, args.code, args.center, args.half_width, args.resolution,
                                     args.ngspice, simulate=converter, jobs=args.jobs)

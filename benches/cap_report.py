@@ -270,6 +270,16 @@ def write_matrix(path, coupling, total, corner):
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
 
 
+def signoff_paths(args):
+    """Header, netlist and run folder from the options, or else from signoff's variables."""
+    paths = (args.header or os.environ.get("SIGNOFF_HEADER"), args.netlist or os.environ.get("SIGNOFF_NETLIST"),
+             args.out or os.environ.get("SIGNOFF_DIR"))
+    for value, what in zip(paths, ("--header", "--netlist", "--out")):
+        if not value:
+            raise ReportError(f"no {what} given and its SIGNOFF variable is not set")
+    return paths
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--header", help="models and corner (default $SIGNOFF_HEADER)")
@@ -279,13 +289,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     corner = os.environ.get("SIGNOFF_CORNER", "the header's corner")
     try:
-        header = args.header or os.environ.get("SIGNOFF_HEADER")
-        netlist = args.netlist or os.environ.get("SIGNOFF_NETLIST")
-        out = args.out or os.environ.get("SIGNOFF_DIR")
-        for value, what in ((header, "--header"), (netlist, "--netlist"), (out, "--out")):
-            if not value:
-                raise ReportError(f"no {what} given and its SIGNOFF variable is not set")
-        header, netlist, out = (pathlib.Path(value).resolve() for value in (header, netlist, out))
+        header, netlist, out = (pathlib.Path(value).resolve() for value in signoff_paths(args))
         read_text(header, "header")
         ports, body = subcircuit(read_text(netlist, "netlist"), CELL)
         check_ports(ports)
