@@ -2,12 +2,11 @@
 
 import argparse
 import os
-import pathlib
 import sys
 
 from model import array as dac
 from model import spice
-from model.bench import BenchError, setting
+from model.bench import BenchError, corner_inputs
 
 sys.path.insert(0, str(spice.ROOT / "benches"))
 import agree_search  # noqa: E402
@@ -36,10 +35,7 @@ def main(argv=None):
     parser.add_argument("--ngspice", default="ngspice")
     args = parser.parse_args(argv)
     try:
-        header = pathlib.Path(setting(args.header, "SIGNOFF_HEADER", "--header")).resolve()
-        netlist = pathlib.Path(setting(args.netlist, "SIGNOFF_NETLIST", "--netlist")).resolve()
-        out = pathlib.Path(setting(args.out, "SIGNOFF_DIR", "--out")).resolve()
-        vref = float(setting(None, "SIGNOFF_VREF", "vref"))
+        header, netlist, out, vref = corner_inputs(args)
         if not 0 < args.code < 1024:
             raise BenchError(f"code {args.code} has no transition below it")
 

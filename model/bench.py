@@ -134,6 +134,14 @@ def setting(value, variable, what):
     return value
 
 
+def corner_inputs(args):
+    """Header, netlist, run folder and VREF of the corner that signoff gives."""
+    header = pathlib.Path(setting(args.header, "SIGNOFF_HEADER", "--header")).resolve()
+    netlist = pathlib.Path(setting(args.netlist, "SIGNOFF_NETLIST", "--netlist")).resolve()
+    out = pathlib.Path(setting(args.out, "SIGNOFF_DIR", "--out")).resolve()
+    return header, netlist, out, float(setting(None, "SIGNOFF_VREF", "vref"))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--header", help="models and corner (default $SIGNOFF_HEADER)")
@@ -143,10 +151,7 @@ def main(argv=None):
     parser.add_argument("--ngspice", default="ngspice")
     args = parser.parse_args(argv)
     try:
-        header = pathlib.Path(setting(args.header, "SIGNOFF_HEADER", "--header")).resolve()
-        netlist = pathlib.Path(setting(args.netlist, "SIGNOFF_NETLIST", "--netlist")).resolve()
-        out = pathlib.Path(setting(args.out, "SIGNOFF_DIR", "--out")).resolve()
-        vref = float(setting(None, "SIGNOFF_VREF", "vref"))
+        header, netlist, out, vref = corner_inputs(args)
         kelvin = float(setting(None, "SIGNOFF_TEMP", "temperature")) + 273.15
         corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
 
