@@ -174,7 +174,7 @@ port (flop, NAND gate with the MSB release, output buffer) and arrives at
 1.16 ns against 1.50 ns. In the previous run of this flow, with PG and NG
 decoded from code, msb_driving, msb_release and active, the worst output
 (msb_driving to NG8) took 1.03 ns and missed by 0.082 ns, and CLKC missed its
-old hold check against the falling edge by 0.048 ns at fast. The tightest hold paths at fast, after CLKC, are register
-to register and SMP, at 0.15 ns. Every slack is met without a change to the
+old hold check against the falling edge by 0.048 ns at fast. The tightest
+hold paths at fast, after CLKC, are register to register and SMP, at 0.15 ns. Every slack is met without a change to the
 flow settings, and neither corner reports a slew, capacitance or fanout
 violation or an unconstrained endpoint.

@@ -363,3 +363,27 @@ about 10 uV apart. It was a coincidence of that sample,
 not a first-conversion error like the 32 to 47 codes that the row was made
 for. With the redrawn array the same three samples give 0 codes, and the row
 keeps its limit of 0 codes.
+
+The logic's first flow run
+--------------------------
+
+The first run of ``flow/run.sh`` missed setup by 0.082 ns at the slow corner
+and hold by 0.048 ns at the fast one. PG and NG were decoded from code,
+msb_driving, msb_release and active through two or three gates and a fanout
+buffer, and the drivers get only 1.25 ns after the rising edge, because the
+settle row gives the DAC 30 ns before CLKC rises. CLKC shared the data
+outputs' minimum delay, so it was checked for hold against the very edge
+that launches it. PG and NG now come from registers loaded with the next
+cycle's value (an Icarus run beside the old RTL gave 0 mismatches over 289
+conversions), and CLKC is bounded by its delay from the CLK port. The next
+run met both with 0.317 and 0.131 ns (``doc/flow.rst``).
+
+Range notes in the agree search
+-------------------------------
+
+The first agree run stopped at its first point, because the search fails a
+point on any ngspice warning (ngspice drops a line that it cannot read with
+only a warning). The rppd load resistors of the preamp print a note that
+V(i1,c) is above the model's vmax in every comparator testbench. The search
+now lets exactly that note pass and still fails every other warning, and its
+tests hold both cases.
