@@ -1,5 +1,6 @@
-Plasar comparator offset at the converter input, binary search
+Plasar comparator offset with dac_reset at the converter input, binary search
 .include ../ip/dac_array.spice
+.include ../ip/dac_reset.spice
 .include ../ip/preamp.spice
 .include ../ip/latch.spice
 
@@ -11,24 +12,43 @@ RDD vdd_src vdd 1
 IB ibias 0 10u
 RIB ibias 0 10meg
 VREFM vref_mon 0 {vref}
-VCM vcm 0 {0.45 + 0}
+VREFNS vrefns 0 0
+RREFN vrefns vrefn 20
+VCMS vcms 0 {0.45 + 0}
+RCM vcms vcm 1k
 
-* input step on the sampling plates after the operating point
-VBOT bot 0 pwl(0 0 5n {step})
-XDAC vtop vx bot bot bot bot bot bot 0 0 0 0 bot 0 0 dac_array
-* cap_cmim in place of dac_reset's CH
-XCH vh 0 cap_cmim w=40u l=40u
-RTOP vtop vcm 10meg
-RX vx vcm 10meg
-RH vh vcm 10meg
+* reset through a kit buffer, low for 50 ns first so the gate booster charges
+VRSTI rsti 0 pwl(0 0 50n 0 51n {vdd} 120n {vdd} 121n 0)
+XBRST rst rsti vdd 0 sg13g2_buf_4
+
+* sampling plates step by the search value after RST falls
+* B9 steps again by 0.45 V after the decisions, which gives the gain.
+VB9 b9s 0 pwl(0 0 130n 0 135n {step} 250n {step} 251n {step + 0.45})
+RB9 b9s b9 20
+VBM bms 0 pwl(0 0 130n 0 135n {step})
+RB8 bms b8 20
+RB7 bms b7 20
+RB6 bms b6 20
+RB5 bms b5 20
+RB4 bms b4 20
+RBX bms bx 20
+RB3 vrefns b3 20
+RB2 vrefns b2 20
+RB1 vrefns b1 20
+RB0 vrefns b0 20
+XARR vtop vx b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bx vrefn 0 dac_array
+XRST vtop vx vh vcm rst vdd 0 dac_reset
 
 * two decisions on the same input, the second one is read
-VCK clk_src 0 pulse(0 {vdd} 31.25n 1n 1n 30.25n 62.5n)
+VCK clk_src 0 pulse(0 {vdd} 151.25n 1n 1n 30.25n 62.5n)
 RCK clk_src clkc 50
 XPRE vtop vh outp outn ibias vdd 0 preamp
 XLAT outp outn clkc cmp vdd 0 latch
 * logic input bridge and wire, estimate
 XCW1 cmp 0 cparasitic c=10f
+
+* RST starts low, so the top plates and VH float at the operating point
+.ic v(vtop)=0.45 v(vx)=0.45 v(vh)=0.45
 
 .control
 op
@@ -38,21 +58,37 @@ set lsb = $&lsb
 set half = $&half
 destroy all
 
-* search window of +-4 mV at the converter input
+* eight steps over +-4 mV at the converter input resolve 31 uV
 set low = -4m
 set high = 4m
-repeat 13
+repeat 8
   let middle = ($low + $high)/2
   set middle = $&middle
   alterparam step = $middle
   reset
-  save v(cmp) v(clkc)
-  tran 0.05n 125n
+  save v(cmp) v(vtop) v(vh)
+  tran 0.05n 265n
   let level = -1
-  meas tran level find v(cmp) at=120n
+  let top0 = -1e30
+  let vh0 = -1e30
+  let top1 = -1e30
+  let vh1 = -1e30
+  let top2 = -1e30
+  let top3 = -1e30
+  meas tran level find v(cmp) at=240n
+  meas tran top0 find v(vtop) at=115n
+  meas tran vh0 find v(vh) at=115n
+  meas tran top1 find v(vtop) at=128n
+  meas tran vh1 find v(vh) at=128n
+  meas tran top2 find v(vtop) at=248n
+  meas tran top3 find v(vtop) at=263n
   * A low CMP reads a few nV either side of zero.
   if level lt -0.5
     echo "error: CMP level was not measured"
+    quit 1
+  end
+  if top0 < -1e29 or vh0 < -1e29 or top1 < -1e29 or vh1 < -1e29 or top2 < -1e29 or top3 < -1e29
+    echo "error: a top-plate measurement failed"
     quit 1
   end
   if level gt $half
@@ -60,6 +96,11 @@ repeat 13
   else
     set low = $middle
   end
+
+  * pedestal after the replica, over the gain from the plates (64 Co, B9 half of it)
+  let gain = 2*(top3 - top2)/0.45
+  let pedestal = ((top1 - top0) - (vh1 - vh0))/gain
+  set pedestal = $&pedestal
   destroy all
 end
 
@@ -69,6 +110,8 @@ if (abs(offset) gt 3.9m)
   quit 1
 end
 let offset_lsb = offset/$lsb
-print offset_lsb
+let pedestal_lsb = $pedestal/$lsb
+let comparator_offset_lsb = offset_lsb + pedestal_lsb
+print offset_lsb pedestal_lsb comparator_offset_lsb
 .endc
 .end
