@@ -1,12 +1,15 @@
 * dac_reset off leakage with VTOP at its lowest first-trial value
 .include ../ip/dac_array.spice
 .include ../ip/dac_reset.spice
+.include ../ip/preamp.spice
+.include ../ip/latch.spice
 
-* Each array copy samples its plates at VIN with RST, which falls at 200 ns,
-* then takes the first trial code 10 0000 0000 at 250 ns, and gives the trial
-* VTOP. A second run holds the top plate of a bare dac_reset at that value from
-* 250 ns and integrates the current of the holding source. Holding it keeps
-* out the displacement currents of the preamp pair's slow tail, which moves VTOP
+* Each array copy samples its plates at VIN with RST, which falls at the rising
+* edge of cycle 2 (200 ns), then takes the first trial code 10 0000 0000 at
+* cycle 3 (262.5 ns), and gives the trial VTOP just before the bit-9 decision.
+* A second run holds the top plate of a bare dac_reset at that value and
+* integrates the current of the holding source. Holding it keeps out the
+* displacement currents of the preamp and the latch's kicks, which move VTOP
 * but not its charge.
 
 * supplies and references
@@ -19,10 +22,10 @@ RREFN vrefns vrefn 20
 VRSTI rsti 0 pwl(0 0 50n 0 51n {vdd} 200n {vdd} 201n 0)
 XBRST rst rsti vdd 0 sg13g2_buf_4
 
-.subckt lcase rst vdd vrefn vtop params: vin=0.9
-VB9 b9s 0 pwl(0 {vin} 250n {vin} 251n {vref})
+.subckt lcase rst clkci vdd vrefn vtop params: vin=0.9
+VB9 b9s 0 pwl(0 {vin} 262.5n {vin} 263.5n {vref})
 RB9 b9s b9 20
-VBM bms 0 pwl(0 {vin} 250n {vin} 251n 0)
+VBM bms 0 pwl(0 {vin} 262.5n {vin} 263.5n 0)
 RB8 bms b8 20
 RB7 bms b7 20
 RB6 bms b6 20
@@ -38,17 +41,27 @@ VCMS vcms 0 {0.45 + 0}
 RCM vcms vcm 1k
 XRST vtop vx vh vcm rst vdd 0 dac_reset
 
-* preamp-like gate load, a pair sized as the preamp's
-ITAIL vdd tail 18.75u
-XPL1 dl1 vtop tail tail sg13_lv_pmos w=128u l=0.5u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u
-XPL2 dl2 vh tail tail sg13_lv_pmos w=128u l=0.5u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u
-RL1 dl1 0 50k
-RL2 dl2 0 50k
+* comparator as in the converter, CLKC high in the second half of every cycle from cycle 3 on
+IBIAS ibias 0 10u
+RBIAS ibias 0 10meg
+XPRE vtop vh outp outn ibias vdd 0 preamp
+XBCLKC clkc clkci vdd 0 sg13g2_buf_2
+XLAT outp outn clkc cmp vdd 0 latch
+
+* estimated wire loads, as in plasar_core and sar_io
+XCW_VTOP vtop 0 cparasitic c=10f
+XCW_VH vh 0 cparasitic c=10f
+XCW_OUTP outp 0 cparasitic c=5f
+XCW_OUTN outn 0 cparasitic c=5f
+XCW_CLKC clkc 0 cparasitic c=5f
+XCW_CMP cmp 0 cparasitic c=10f
 .ends lcase
 
+VCLKC clkci 0 pulse(0 {vdd} 293.75n 0.1n 0.1n 31.15n 62.5n)
+
 * VIN = VREF gives the lowest first-trial VTOP, 959.5 LSB is the highest judged input
-XFS rst vdd vrefn vtopfs lcase vin={vref}
-XK rst vdd vrefn vtopk lcase vin={959.5*vref/1024}
+XFS rst clkci vdd vrefn vtopfs lcase vin={vref}
+XK rst clkci vdd vrefn vtopk lcase vin={959.5*vref/1024}
 
 * bare switches with the top plate held at VCM, then at the trial value
 .subckt hcase rst vdd vrefn vset
@@ -82,8 +95,8 @@ let lsb = 0.9/1024
 let vfs = -1e30
 let vk = -1e30
 let qco = -1e30
-meas tran vfs find v(vtopfs) at=260n
-meas tran vk find v(vtopk) at=260n
+meas tran vfs find v(vtopfs) at=293.25n
+meas tran vk find v(vtopk) at=293.25n
 meas tran qco integ i(vcom) from=5n to=40n
 if vfs < -1e29 or vk < -1e29 or qco < -1e29
   echo "error: a measurement failed"

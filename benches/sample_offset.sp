@@ -3,6 +3,8 @@
 .include ../ip/dac_reset.spice
 .include ../ip/bootswitch.spice
 .include ../ip/dac_drivers.spice
+.include ../ip/preamp.spice
+.include ../ip/latch.spice
 
 * One front end samples a DC input of 456.5 LSB with the cycle map's timing
 * (cycle 0 at 200 ns, RST falls at 325 ns, SMP at 356.25 ns). The drivers hold
@@ -67,12 +69,24 @@ XDRV b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bx
 + ngx ng9 ng8 ng7 ng6 ng5 ng4 pg3 lsbg lsbg pg0
 + vrefp vrefn vdd 0 dac_drivers
 
-* preamp-like gate load, a pair sized as the preamp's
-ITAIL vdd tail 18.75u
-XPL1 dl1 vtop tail tail sg13_lv_pmos w=128u l=0.5u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u
-XPL2 dl2 vh tail tail sg13_lv_pmos w=128u l=0.5u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u
-RL1 dl1 0 50k
-RL2 dl2 0 50k
+* comparator as in the converter, CLKC high in the second half of cycles 3 to 12
+* Each read is 0.25 ns before CLKC rises at the latch's buffer input, so it sees
+* what the comparator decides on. The latch's kick at each evaluation has
+* died out through the preamp's loads by the next read.
+IBIAS ibias 0 10u
+RBIAS ibias 0 10meg
+XPRE vtop vh outp outn ibias vdd 0 preamp
+VCLKC clkci 0 pulse(0 {vdd} {t3 + tc/2} 0.1n 0.1n {tc/2 - 0.1n} {tc})
+XBCLKC clkc clkci vdd 0 sg13g2_buf_2
+XLAT outp outn clkc cmp vdd 0 latch
+
+* estimated wire loads, as in plasar_core and sar_io
+XCW_VTOP vtop 0 cparasitic c=10f
+XCW_VH vh 0 cparasitic c=10f
+XCW_OUTP outp 0 cparasitic c=5f
+XCW_OUTN outn 0 cparasitic c=5f
+XCW_CLKC clkc 0 cparasitic c=5f
+XCW_CMP cmp 0 cparasitic c=10f
 
 * RST starts low, so the top plates and VH float at the operating point
 .ic v(vtop)=0.45 v(vx)=0.45 v(vh)=0.45

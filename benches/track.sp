@@ -3,15 +3,18 @@
 .include ../ip/dac_reset.spice
 .include ../ip/bootswitch.spice
 .include ../ip/dac_drivers.spice
+.include ../ip/preamp.spice
+.include ../ip/latch.spice
 
 * Cycle 0 starts at 200 ns (62.5 ns cycles). RST falls at cycle 2 rising
 * (325 ns) and SMP at cycle 2 falling (356.25 ns). The drivers hold the last
 * code of the previous conversion until cycle 15 falling (168.75 ns), float the
 * MSB plates through tracking, and at cycle 3 rising (387.5 ns) drive a readout
 * code near the case's input, so VTOP returns near VH and the preamp pair stays
-* balanced. VTOP - VH at 420 ns is then the sampling error times the gain,
-* against copies that tracked a constant input for 320 ns with the same
-* readout code. One copy tracks 10 mV lower, which gives the gain.
+* balanced. VTOP - VH at 418.5 ns, just before CLKC first rises for the bit-9
+* decision, is then the sampling error times the gain, against copies that
+* tracked a constant input for 320 ns with the same readout code. One copy
+* tracks 10 mV lower, which gives the gain.
 *
 * Readout codes of the MSB bank, in 64ths of VREF: 60 (0.8438 V) for the 0.84 V
 * cases and 4 (0.0563 V) for the 0.06 V cases.
@@ -28,7 +31,7 @@ RREFN vrefns vrefn 20
 * one sampling front end on its own array and drivers
 * p9..px is the code held before tracking, until toff; r9..rx the readout code
 * from cycle 3. Plates of a 1 go to VREFP, of a 0 to VREFN.
-.subckt tcase vins smpi rsti vdd vrefp vrefn diff
+.subckt tcase vins smpi rsti clkci vdd vrefp vrefn diff
 + params: p9=0 p8=0 p7=0 p6=0 p5=0 p4=0 px=0 r9=1 r8=1 r7=1 r6=1 r5=0 r4=0 rx=0 toff=168.75n
 RIN vins vin 1k
 VCMS vcms 0 {0.45 + 0}
@@ -75,12 +78,20 @@ XDRV b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bx
 + ngx ng9 ng8 ng7 ng6 ng5 ng4 lsbg lsbg lsbg lsbg
 + vrefp vrefn vdd 0 dac_drivers
 
-* preamp-like gate load, a pair sized as the preamp's
-ITAIL vdd tail 18.75u
-XPL1 dl1 vtop tail tail sg13_lv_pmos w=128u l=0.5u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u
-XPL2 dl2 vh tail tail sg13_lv_pmos w=128u l=0.5u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u
-RL1 dl1 0 50k
-RL2 dl2 0 50k
+* comparator as in the converter
+IBIAS ibias 0 10u
+RBIAS ibias 0 10meg
+XPRE vtop vh outp outn ibias vdd 0 preamp
+XBCLKC clkc clkci vdd 0 sg13g2_buf_2
+XLAT outp outn clkc cmp vdd 0 latch
+
+* estimated wire loads, as in plasar_core and sar_io
+XCW_VTOP vtop 0 cparasitic c=10f
+XCW_VH vh 0 cparasitic c=10f
+XCW_OUTP outp 0 cparasitic c=5f
+XCW_OUTN outn 0 cparasitic c=5f
+XCW_CLKC clkc 0 cparasitic c=5f
+XCW_CMP cmp 0 cparasitic c=10f
 
 EDIFF diff 0 vtop vh 1
 .ends tcase
@@ -92,41 +103,45 @@ VSMP smps 0 pulse(0 {vdd} {t0} 1n 1n {2.5*tc - 1n} 1u)
 VRST rsts 0 pwl(0 0 50n 0 51n {vdd} {t0 + 2*tc} {vdd} {t0 + 2*tc + 1n} 0)
 VSMPL smpl 0 pulse(0 {vdd} 5n 1n 1n {t0 + 2.5*tc - 6n} 1u)
 
+* CLKC is low until the second half of cycle 3, so the latch sits in reset
+* through every read below and its kick never reaches them.
+VCLKC clkci 0 pulse(0 {vdd} {t0 + 3.5*tc} 0.1n 0.1n {tc/2 - 0.1n} {tc})
+
 * rising step 0 to 0.84 V after code 0
 VINA vina 0 pwl(0 0 {t0} 0 {t0 + 1n} 0.84)
-XA vina smps rsts vdd vrefp vrefn da tcase
+XA vina smps rsts clkci vdd vrefp vrefn da tcase
 
 * falling step 0.84 to 0.06 V after code 955 (MSB bank 111011)
 VIND vind 0 pwl(0 0.84 {t0} 0.84 {t0 + 1n} 0.06)
-XD vind smps rsts vdd vrefp vrefn dd tcase p9=1 p8=1 p7=1 p5=1 p4=1
+XD vind smps rsts clkci vdd vrefp vrefn dd tcase p9=1 p8=1 p7=1 p5=1 p4=1
 + r9=0 r8=0 r7=0 r6=1 r5=0 r4=0
 
 * rising step of 128 LSB, the step between the converter testbench's DC
 * inputs, after code 827 (MSB bank 110011)
 VING ving 0 pwl(0 {0.84 - 0.1125} {t0} {0.84 - 0.1125} {t0 + 1n} 0.84)
-XG ving smps rsts vdd vrefp vrefn dg tcase p9=1 p8=1 p5=1 p4=1
+XG ving smps rsts clkci vdd vrefp vrefn dg tcase p9=1 p8=1 p5=1 p4=1
 
 * settled references, plates at VREFN until 3 ns, then tracking from 5 ns
 VINH vinh 0 0.84
-XH vinh smpl rsts vdd vrefp vrefn dh tcase toff=3n
+XH vinh smpl rsts clkci vdd vrefp vrefn dh tcase toff=3n
 VINL vinl 0 0.06
-XL vinl smpl rsts vdd vrefp vrefn dl tcase toff=3n r9=0 r8=0 r7=0 r6=1 r5=0 r4=0
+XL vinl smpl rsts clkci vdd vrefp vrefn dl tcase toff=3n r9=0 r8=0 r7=0 r6=1 r5=0 r4=0
 VINK vink 0 0.83
-XK vink smpl rsts vdd vrefp vrefn dk tcase toff=3n
+XK vink smpl rsts clkci vdd vrefp vrefn dk tcase toff=3n
 
 * input falls 2 ns after SMP falls, which is allowed
 VINE vine 0 pwl(0 0.84 {t0 + 2.5*tc + 2n} 0.84 {t0 + 2.5*tc + 3n} 0.06)
-XE vine smpl rsts vdd vrefp vrefn de tcase toff=3n
+XE vine smpl rsts clkci vdd vrefp vrefn de tcase toff=3n
 
 * input falls by the interface's bound, 0.3 V, right after the sampling
 * instant while SMP is still high, which is allowed
 VINB vinb 0 pwl(0 0.84 {t0 + 2*tc + 1n} 0.84 {t0 + 2*tc + 2n} 0.54)
-XB vinb smpl rsts vdd vrefp vrefn db tcase toff=3n
+XB vinb smpl rsts clkci vdd vrefp vrefn db tcase toff=3n
 
 * input falls by 0.78 V at the sampling instant while SMP is still high,
 * which is not allowed
 VINF vinf 0 pwl(0 0.84 {t0 + 2*tc} 0.84 {t0 + 2*tc + 1n} 0.06)
-XF vinf smpl rsts vdd vrefp vrefn df tcase toff=3n
+XF vinf smpl rsts clkci vdd vrefp vrefn df tcase toff=3n
 
 * RST starts low, so the top plates and VH float at the operating point
 .ic v(xa.vtop)=0.45 v(xa.vx)=0.45 v(xa.vh)=0.45 v(xd.vtop)=0.45 v(xd.vx)=0.45 v(xd.vh)=0.45
@@ -135,7 +150,7 @@ XF vinf smpl rsts vdd vrefp vrefn df tcase toff=3n
 + v(xe.vtop)=0.45 v(xe.vx)=0.45 v(xe.vh)=0.45 v(xb.vtop)=0.45 v(xb.vx)=0.45 v(xb.vh)=0.45
 + v(xf.vtop)=0.45 v(xf.vx)=0.45 v(xf.vh)=0.45
 
-.tran 0.1n 430n
+.tran 0.1n 420n
 .control
 save v(da) v(dd) v(dg) v(dh) v(dl) v(de) v(df) v(dk) v(db) v(xb.vtop)
 run
@@ -151,15 +166,15 @@ let vg = -1e30
 let vk = -1e30
 let vb = -1e30
 let vbtop = -1e30
-meas tran va find v(da) at=420n
-meas tran vd find v(dd) at=420n
-meas tran vh find v(dh) at=420n
-meas tran vl find v(dl) at=420n
-meas tran ve find v(de) at=420n
-meas tran vf find v(df) at=420n
-meas tran vg find v(dg) at=420n
-meas tran vk find v(dk) at=420n
-meas tran vb find v(db) at=420n
+meas tran va find v(da) at=418.5n
+meas tran vd find v(dd) at=418.5n
+meas tran vh find v(dh) at=418.5n
+meas tran vl find v(dl) at=418.5n
+meas tran ve find v(de) at=418.5n
+meas tran vf find v(df) at=418.5n
+meas tran vg find v(dg) at=418.5n
+meas tran vk find v(dk) at=418.5n
+meas tran vb find v(db) at=418.5n
 meas tran vbtop min v(xb.vtop) from=326n to=356n
 if va < -1e29 or vd < -1e29 or vh < -1e29 or vl < -1e29 or ve < -1e29 or vf < -1e29 or vg < -1e29 or vk < -1e29 or vb < -1e29 or vbtop < -1e29
   echo "error: a measurement failed"
