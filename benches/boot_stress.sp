@@ -1,13 +1,17 @@
-* bootswitch device voltages, on-resistance and supply current
+* bootswitch and dac_reset device voltages, on-resistance and supply current
 .include ../ip/dac_array.spice
 .include ../ip/dac_reset.spice
 .include ../ip/bootswitch.spice
 .include ../ip/dac_drivers.spice
+.include ../ip/preamp.spice
+.include ../ip/latch.spice
 
 * SMP is high for 156 ns every 1 us from 100 ns, RST falls 125 ns after SMP
 * rises, and the plate drivers are off from half a cycle before SMP rises to
 * half a cycle after it falls. The third period (2100 ns) is judged. Its
 * turn-on edge is the 20 ns after SMP rises, and 5 ns after SMP falls are left out.
+* RST falls at the rising edge of cycle 2 of the cycle map, so cycle 3 starts
+* at 287.5 ns in each period.
 
 * supplies and references
 VDDS vdds 0 {vdd}
@@ -35,7 +39,11 @@ VSEL selp 0 dc 0
 VDRV drvon 0 pulse(1 0 68.75n 1n 1n 217.5n 1u)
 BPG pg 0 v = {vdd}*(1 - v(drvon)*v(selp))
 BNG ng 0 v = {vdd}*v(drvon)*(1 - v(selp))
-VLSB lsbg 0 {vdd}
+* LSB bank at VREFN, or in the LSB-high case at VREFP from cycle 9 until
+* cycle 14, as the last four trials can leave it, so VX rises
+VLSBON lsbon 0 pulse(0 1 662.5n 0.2n 0.2n 312.3n 1u)
+VLSBSEL lsbsel 0 dc 0
+BLSB lsbg 0 v = {vdd}*(1 - v(lsbon)*v(lsbsel))
 XDRV b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bx
 + pg pg pg pg pg pg pg lsbg lsbg lsbg lsbg
 + ng ng ng ng ng ng ng lsbg lsbg lsbg lsbg
@@ -44,6 +52,22 @@ XDRV b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bx
 XBOOT vin b9 b8 b7 b6 b5 b4 bx smp vddb 0 bootswitch
 XARR vtop vx b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bx vrefn 0 dac_array
 XRST vtop vx vh vcm rst vdd 0 dac_reset
+
+* comparator as in the converter, CLKC high in the second half of cycles 3 to 12
+IBIAS ibias 0 10u
+RBIAS ibias 0 10meg
+XPRE vtop vh outp outn ibias vdd 0 preamp
+VCKP ckp 0 pulse(0 1 318.75n 0.1n 0.1n 31.15n 62.5n)
+VCKW ckw 0 pulse(0 1 318n 0.1n 0.1n 594n 1u)
+BCK clkci 0 v = {vdd}*v(ckp)*v(ckw)
+XBCLKC clkc clkci vdd 0 sg13g2_buf_2
+XLAT outp outn clkc cmp vdd 0 latch
+XCW_VTOP vtop 0 cparasitic c=10f
+XCW_VH vh 0 cparasitic c=10f
+XCW_OUTP outp 0 cparasitic c=5f
+XCW_OUTN outn 0 cparasitic c=5f
+XCW_CLKC clkc 0 cparasitic c=5f
+XCW_CMP cmp 0 cparasitic c=10f
 
 * legs in parallel at VIN = 0.9 V, 5 mV across
 XBSMPR smpr smpi vdd 0 sg13g2_buf_4
@@ -71,10 +95,19 @@ save v(vtop) v(vx) v(vh) v(vcm) v(vdd) v(rst) v(xrst.gate) v(xrst.top) v(xrst.bo
 let worst = 0
 foreach vi 45 90
 foreach pl 0 90
+foreach lb 0 1
 let vv = $vi/100
 let sel = $pl/90
+let lsbhigh = $lb
+let chosen = (lsbhigh eq 0) + ($vi eq 45)*($pl eq 90)
+if chosen > 0
+set case = in{$vi}_pl{$pl}
+if lsbhigh > 0
+set case = in{$vi}_pl{$pl}_lsb
+end
 alter vvin dc = $&vv
 alter vsel dc = $&sel
+alter vlsbsel dc = $&lsbhigh
 run
 let tend = time[length(time) - 1]
 if tend < 3.09u
@@ -107,10 +140,10 @@ if tov < -1e29
   quit 1
 end
 let tov_ns = 1e9*tov
-echo "b{$leg}_vgs_in{$vi}_pl{$pl} = $&mgs"
-echo "b{$leg}_vgd_in{$vi}_pl{$pl} = $&mgd"
-echo "b{$leg}_vds_in{$vi}_pl{$pl} = $&mds"
-echo "b{$leg}_t_over_ns_in{$vi}_pl{$pl} = $&tov_ns"
+echo "b{$leg}_vgs_{$case} = $&mgs"
+echo "b{$leg}_vgd_{$case} = $&mgd"
+echo "b{$leg}_vds_{$case} = $&mds"
+echo "b{$leg}_t_over_ns_{$case} = $&tov_ns"
 if mgs > worst
   let worst = mgs
 end
@@ -137,8 +170,8 @@ if tcore < -1e29
   quit 1
 end
 let tcore = 1e9*tcore
-echo "core_max_v_in{$vi}_pl{$pl} = $&mcore"
-echo "core_t_over_ns_in{$vi}_pl{$pl} = $&tcore"
+echo "core_max_v_{$case} = $&mcore"
+echo "core_t_over_ns_{$case} = $&tcore"
 if mcore > worst
   let worst = mcore
 end
@@ -153,6 +186,8 @@ let stress = abs($pair)
 let reset = (reset + stress + abs(reset - stress))/2
 end
 let mreset = vecmax(reset*rsteady)
+
+let mreset = vecmax(reset*rsteady)
 let rover = reset gt lim
 let treset = -1e30
 meas tran treset integ rover from=2100n to=2120n
@@ -161,8 +196,8 @@ if treset < -1e29
   quit 1
 end
 let treset = 1e9*treset
-echo "reset_max_v_in{$vi}_pl{$pl} = $&mreset"
-echo "reset_t_over_ns_in{$vi}_pl{$pl} = $&treset"
+echo "reset_max_v_{$case} = $&mreset"
+echo "reset_t_over_ns_{$case} = $&treset"
 if mreset > worst
   let worst = mreset
 end
@@ -182,8 +217,12 @@ if iavg < -1e29 or irout < -1e29 or vrin < -1e29 or vrout < -1e29
 end
 let boot_iavg_ua = -1e6*iavg
 let r_legs_ohm = abs((vrin - vrout)/irout)
-echo "boot_iavg_ua_in{$vi}_pl{$pl} = $&boot_iavg_ua"
-echo "r_legs_ohm_in{$vi}_pl{$pl} = $&r_legs_ohm"
+echo "boot_iavg_ua_{$case} = $&boot_iavg_ua"
+echo "r_legs_ohm_{$case} = $&r_legs_ohm"
+let vx_max = vecmax(v(vx)*rsteady)
+echo "vx_max_{$case} = $&vx_max"
+end
+end
 end
 end
 let firstg = -1e30
