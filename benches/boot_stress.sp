@@ -53,14 +53,13 @@ XBOOT vin b9 b8 b7 b6 b5 b4 bx smp vddb 0 bootswitch
 XARR vtop vx b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bx vrefn 0 dac_array
 XRST vtop vx vh vcm rst vdd 0 dac_reset
 
-* comparator as in the converter, CLKC high in the second half of cycles 3 to 12
+* comparator on VTOP and VH
+* CLKC stays low, so the latch loads the preamp in its reset state. Its
+* decisions set no device voltage of the blocks judged here.
 IBIAS ibias 0 10u
 RBIAS ibias 0 10meg
 XPRE vtop vh outp outn ibias vdd 0 preamp
-VCKP ckp 0 pulse(0 1 318.75n 0.1n 0.1n 31.15n 62.5n)
-VCKW ckw 0 pulse(0 1 318n 0.1n 0.1n 594n 1u)
-BCK clkci 0 v = {vdd}*v(ckp)*v(ckw)
-XBCLKC clkc clkci vdd 0 sg13g2_buf_2
+XBCLKC clkc 0 vdd 0 sg13g2_buf_2
 XLAT outp outn clkc cmp vdd 0 latch
 XCW_VTOP vtop 0 cparasitic c=10f
 XCW_VH vh 0 cparasitic c=10f
@@ -91,6 +90,7 @@ CBU bu 0 1p
 .tran 0.1n 3095n
 .control
 save v(vtop) v(vx) v(vh) v(vcm) v(vdd) v(rst) v(xrst.gate) v(xrst.top) v(xrst.bot) v(xrst.mid) v(xrst.pgate) v(xrst.rstb)
++ v(xrst.gatex) v(xrst.vxmid) v(xrst.midx)
 + v(vin) v(b9) v(b8) v(b7) v(b6) v(b5) v(b4) v(bx) v(vdds) v(vddb) v(smp) v(xboot.gate) v(xboot.top) v(xboot.bot) v(xboot.mid) v(xboot.pgate) v(xboot.smpb) i(vddbs) i(vrout) v(rin) v(rout) v(xbootu.gate) v(bu)
 let worst = 0
 foreach vi 45 90
@@ -181,12 +181,21 @@ end
 * 5 ns after it are left out as for SMP.
 let rsteady = (time ge 2120n)*(time le 2225n) + (time ge 2230n)*(time le 3095n)
 let reset = 0*time
-foreach pair v(xrst.gate)-v(vtop) v(xrst.gate)-v(vx) v(xrst.gate)-v(vh) v(xrst.gate)-v(vcm) v(vtop)-v(vcm) v(vx)-v(vcm) v(vh)-v(vcm) v(xrst.gate)-v(xrst.top) v(xrst.gate)-v(vdd) v(vdd)-v(xrst.top) v(xrst.rstb) v(xrst.rstb)-v(xrst.bot) v(xrst.bot) v(vdd)-v(xrst.mid) v(xrst.gate)-v(xrst.mid) v(xrst.rstb)-v(xrst.mid) v(xrst.mid) v(xrst.pgate)-v(xrst.top) v(xrst.pgate)-v(xrst.gate) v(xrst.gate)-v(xrst.bot) v(xrst.bot)-v(vcm) v(rst)-v(xrst.bot) v(rst)-v(xrst.pgate) v(xrst.pgate)-v(xrst.bot) v(rst)-v(vdd) v(rst)-v(xrst.rstb) v(xrst.rstb)-v(vdd)
+foreach pair v(xrst.gate)-v(vtop) v(xrst.gate)-v(vh) v(xrst.gate)-v(vcm) v(vtop)-v(vcm) v(vh)-v(vcm) v(xrst.gate)-v(xrst.top) v(xrst.gate)-v(vdd) v(vdd)-v(xrst.top) v(xrst.rstb) v(xrst.rstb)-v(xrst.bot) v(xrst.bot) v(vdd)-v(xrst.mid) v(xrst.gate)-v(xrst.mid) v(xrst.rstb)-v(xrst.mid) v(xrst.mid) v(xrst.pgate)-v(xrst.top) v(xrst.pgate)-v(xrst.gate) v(xrst.gate)-v(xrst.bot) v(xrst.bot)-v(vcm) v(rst)-v(xrst.bot) v(rst)-v(xrst.pgate) v(xrst.pgate)-v(xrst.bot) v(rst)-v(vdd) v(rst)-v(xrst.rstb) v(xrst.rstb)-v(vdd)
 let stress = abs($pair)
 let reset = (reset + stress + abs(reset - stress))/2
 end
 let mreset = vecmax(reset*rsteady)
 
+* VX switch and the gate that returns to VCM
+let vxswitch = 0*time
+foreach pair v(xrst.gatex)-v(vx) v(xrst.gatex)-v(xrst.vxmid) v(vx)-v(xrst.vxmid) v(xrst.gate)-v(xrst.vxmid) v(xrst.vxmid)-v(vcm) v(xrst.pgate)-v(xrst.gatex) v(xrst.gatex)-v(xrst.top) v(vdd)-v(xrst.gatex) v(vdd)-v(xrst.midx) v(xrst.gatex)-v(xrst.midx) v(xrst.rstb)-v(xrst.midx) v(xrst.rstb)-v(vcm) v(xrst.midx)-v(vcm)
+let stress = abs($pair)
+let vxswitch = (vxswitch + stress + abs(vxswitch - stress))/2
+end
+let mvxswitch = vecmax(vxswitch*rsteady)
+echo "vx_switch_max_v_{$case} = $&mvxswitch"
+let reset = (reset + vxswitch + abs(reset - vxswitch))/2
 let mreset = vecmax(reset*rsteady)
 let rover = reset gt lim
 let treset = -1e30

@@ -33,9 +33,23 @@ XMPP PGATE GATE TOP TOP sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u
 XMT VTOP GATE VCM VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * VX switch
-* Scaled to the 1.35 pF on VX, so VX steps with VTOP at RST falling and the
-* bridge carries no pedestal.
-XMX VX GATE VCM VSS sg13_lv_nmos w=1.1u l=0.13u as=0.374p ad=0.374p ps=2.88u pd=2.88u
+* Two NMOS in series, because VX reaches about 1.24 V when the LSB bank is
+* high, more than VDD + 0.1 V above a gate at VSS at 1.08 V. XMX1 on VX has
+* its own gate GATEX, boosted with GATE and returned to VCM while RST is low,
+* so it sees at most VX - VCM. XMX2 on VCM shares GATE and blocks when VX is
+* low. GATE falls first at RST falling, so XMX2 sets the sample and the
+* charge of both lands on VX. The widths are chosen so that VX still steps
+* with VTOP and the bridge carries no pedestal.
+XMX1 VX GATEX VXMID VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMX2 VXMID GATE VCM VSS sg13_lv_nmos w=1.1u l=0.13u as=0.374p ad=0.374p ps=2.88u pd=2.88u
+
+* GATEX lift and return to VCM
+* XMNGX and XMNRX split the boosted voltage as XMNG and XMNR do for GATE.
+* They are narrow, because GATEX's charge goes into VCM and its load on the
+* boost capacitor lowers the boost of every switch.
+XMPX GATEX PGATE TOP TOP sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMNGX GATEX VDD MIDX VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNRX MIDX RSTB VCM VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * replica switch and hold capacitor
 * The width starts from the VTOP switch scaled by CH over the capacitance on
@@ -48,6 +62,7 @@ XCH VH VSS cap_cmim w=40u l=40u
 
 * estimated wire loads
 XCW_GATE GATE VSS cparasitic c=8f
+XCW_GATEX GATEX VSS cparasitic c=3f
 XCW_VH VH VSS cparasitic c=5f
 XCW_RST RST VSS cparasitic c=5f
 .ends dac_reset
