@@ -121,36 +121,85 @@ def test_crossings_keep_their_direction():
     assert crossings(time, values, 0.5, rising=False) == [1.5, 3.5]
 
 
-def settle_table(path, tau, sign=1, step=0.05e-9):
-    columns = {"time": [], "step": [], "vtop": []}
-    height = 0.44 * sign
-    for index in range(int(200e-9 / step)):
+MSB, SWAP, HEIGHT = 100e-9, 162.5e-9, 0.44
+
+
+def settle_table(path, tau, lag=0.0, lag_tau=10e-9, sign=1, step=0.05e-9, stop=240e-9, clock=True):
+    """The step pair: VTOP rises by HEIGHT at MSB and falls by half of it at SWAP.
+
+    The reference copy steps by half at MSB. VH of the pair copy dips by lag
+    at SWAP and recovers with lag_tau, as a lagging VH would.
+    """
+    columns = {name: [] for name in ["time", "g9", "clkc", "vtop", "vh", "vtop_ref", "vh_ref"]}
+    for index in range(int(stop / step) + 1):
         time = index * step
+        rise = 1 - math.exp(-(time - MSB) / tau) if time >= MSB else 0.0
+        fall = 1 - math.exp(-(time - SWAP) / tau) if time >= SWAP else 0.0
         columns["time"].append(time)
-        columns["step"].append(VDD if time >= 50e-9 else 0.0)
-        columns["vtop"].append(0.45 + (height * (1 - math.exp(-(time - 50e-9) / tau)) if time >= 50e-9 else 0))
+        columns["g9"].append(0.0 if MSB <= time < SWAP else VDD)
+        columns["clkc"].append(VDD if clock and time >= MSB and (time - MSB) % 62.5e-9 >= 31.25e-9 else 0.0)
+        columns["vtop"].append(0.45 + sign * HEIGHT * (rise - fall / 2))
+        columns["vh"].append(0.45 - (lag * math.exp(-(time - SWAP) / lag_tau) if time >= SWAP else 0.0))
+        columns["vtop_ref"].append(0.45 + sign * HEIGHT / 2 * rise)
+        columns["vh_ref"].append(0.45)
     return write_table(path, columns)
 
 
-@pytest.mark.parametrize("sign", [1, -1])
-def test_settle_time_of_an_exponential(tmp_path, capsys, sign):
-    path = settle_table(tmp_path / "settle.txt", 2e-9, sign)
-    assert settle_time.main(["--table", str(path), "--vdd", str(VDD), "--window", "100e-9"]) == 0
-    found = figures(capsys.readouterr().out)
-    assert found["t_settle_ns"] == pytest.approx(2 * math.log(1024), rel=0.02)
-    assert found["msb_step_mv"] == pytest.approx(440 * sign, rel=1e-3)
+def run_settle(path, capsys):
+    assert settle_time.main(["--table", str(path), "--vdd", str(VDD), "--window", "60e-9"]) == 0
+    return figures(capsys.readouterr().out)
 
 
-def test_settle_time_scales_with_tau(tmp_path, capsys):
-    path = settle_table(tmp_path / "settle.txt", 4e-9)
-    assert settle_time.main(["--table", str(path), "--vdd", str(VDD), "--window", "100e-9"]) == 0
-    assert figures(capsys.readouterr().out)["t_settle_ns"] == pytest.approx(4 * math.log(1024), rel=0.02)
+def test_settle_of_exponential_steps(tmp_path, capsys):
+    found = run_settle(settle_table(tmp_path / "settle.txt", 2e-9), capsys)
+    assert found["msb_step_mv"] == pytest.approx(440, rel=1e-3)
+    assert found["t_vtop_ns"] == pytest.approx(2 * math.log(1024), rel=0.02)
+    assert found["t_vtop_vh_ns"] == pytest.approx(2 * math.log(512), rel=0.02)
+    assert found["t_settle_ns"] == found["t_vtop_ns"]
+    assert abs(found["residue_lsb"]) < 1e-3
 
 
-def test_settle_without_step_or_table_fails(tmp_path):
+def test_settle_scales_with_tau(tmp_path, capsys):
+    found = run_settle(settle_table(tmp_path / "settle.txt", 4e-9), capsys)
+    assert found["t_vtop_ns"] == pytest.approx(4 * math.log(1024), rel=0.02)
+
+
+def test_lagging_vh_sets_the_later_time_and_the_residue(tmp_path, capsys):
+    lsb = HEIGHT / 512
+    for lag in (2e-3, -2e-3):
+        found = run_settle(settle_table(tmp_path / "settle.txt", 2e-9, lag=lag, lag_tau=20e-9), capsys)
+        expected = 20 * math.log(2e-3 / (lsb / 2))
+        assert found["t_vtop_vh_ns"] == pytest.approx(expected, rel=0.02)
+        assert found["t_settle_ns"] == found["t_vtop_vh_ns"] > found["t_vtop_ns"]
+        residue = lag * math.exp(-31.25 / 20) / lsb
+        assert found["residue_lsb"] == pytest.approx(residue, rel=0.02)
+
+
+def test_settle_refuses_a_falling_step(tmp_path):
+    path = settle_table(tmp_path / "settle.txt", 2e-9, sign=-1)
+    assert settle_time.main(["--table", str(path), "--vdd", str(VDD)]) == 2
+
+
+def test_settle_without_input_fails(tmp_path):
     assert settle_time.main(["--table", str(tmp_path / "absent.txt"), "--vdd", "1.2"]) == 2
-    flat = write_table(tmp_path / "flat.txt", {"time": [0, 1e-9, 2e-9], "step": [0, 0, 0], "vtop": [0.45] * 3})
+    flat = write_table(tmp_path / "flat.txt", {"time": [0, 1e-9, 2e-9], "g9": [VDD] * 3, "clkc": [0] * 3,
+                                               "vtop": [0.45] * 3, "vh": [0.45] * 3, "vtop_ref": [0.45] * 3,
+                                               "vh_ref": [0.45] * 3})
     assert settle_time.main(["--table", str(flat), "--vdd", "1.2"]) == 2
+    unclocked = settle_table(tmp_path / "unclocked.txt", 2e-9, clock=False)
+    assert settle_time.main(["--table", str(unclocked), "--vdd", "1.2"]) == 2
+    short = settle_table(tmp_path / "short.txt", 2e-9, stop=200e-9)
+    assert settle_time.main(["--table", str(short), "--vdd", "1.2"]) == 2
+
+
+def test_settle_with_a_garbled_table_fails(tmp_path):
+    path = settle_table(tmp_path / "settle.txt", 2e-9)
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join([lines[0].replace("vh_ref", "vhref")] + lines[1:]) + "\n")
+    assert settle_time.main(["--table", str(path), "--vdd", "1.2"]) == 2
+    lines[400] = lines[400].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    assert settle_time.main(["--table", str(path), "--vdd", "1.2"]) == 2
 
 
 def test_time_must_rise(tmp_path):
