@@ -16,16 +16,18 @@ conv          err_lsb, first_diff, step_err_lsb,        conv_typ, conv_corners, 
               residue, lowest VTOP and VX               conv_step, conv_first           three samples
 comp          noise_lsb (1 GHz and 10 GHz), gain,       comp_noise, noise_band          every corner
               cratio, tail margin
-settle        t_settle_ns                               settle                          slow_cold
+settle        t_settle_ns, t_vtop_ns, t_vtop_vh_ns,     settle                          slow_cold
+              residue_lsb
 power         i_total_ua                                power                           typ
-reset         pedestal_lsb, r_top_ohm                   reset_pedestal                  every corner
+reset         pedestal_lsb, steps of VTOP, VH and VX,   reset_pedestal                  every corner
+              r_top_ohm
 leak          leak_lsb                                  leak                            fast_hot
 track         track_err_lsb, hold_fall_err_lsb,         track, track_hold, track_bound  slow_cold, fast_hot
               bound_fall_err_lsb, early_fall_err_lsb
 latch_speed   t_decide_ns, wrong                        latch_decide, latch_wrong       every corner
 logic         failures and unknown outputs              logic_bench                     none (Icarus)
-boot_stress   device voltages, leg resistance,          boot_stress                     fast_cold
-              stress_margin_v
+boot_stress   device voltages, VX and the VX switch,    boot_stress                     slow_cold, fast_cold
+              leg resistance, stress_margin_v
 sample_offset sample_err_lsb, drift_lsb, offset_lsb     sample_offset                   every corner
 model         dnl_yield_pct, sndr_median_db, worst DNL  dnl_yield, sndr, sndr_stretch   slow_hot
               and INL, ENOB, error shares
@@ -38,6 +40,32 @@ caps          Cj, Cs, C_TX, Cp,MSB, Cp,LSB, C_L         bridge_trim (dac_array) 
 layout_rules  violations                                layout_rules (dac_array)        none (geometry)
 logic_io      edges and levels of sar_io                no row                          dev runs
 ============= ========================================= =============================== ==========================
+
+Loads and clocks of the block testbenches
+-----------------------------------------
+
+The front-end testbenches (reset, sample_offset, leak, track, settle and
+boot_stress) load each block with its real next stage, as the converter
+does. VTOP and VH carry the ``preamp`` with IBIAS from a 10 uA sink and
+10 Mohm, the preamp carries the ``latch``, CMP carries 10 fF, and VTOP, VH
+and the preamp outputs carry the wire estimates of ``plasar_core``. CLKC comes from a kit
+buffer and is high in the second half of every cycle from cycle 3 on, as
+the logic drives it, and each testbench counts its cycles from RST falling
+at the rising edge of cycle 2. Readings of VTOP and VH are taken just
+before CLKC rises, where the comparator decides. The reset, leak and track
+readings all come before the first decision. sample_offset reads after
+decisions too, and holding CLKC low moved its reading by 0.003 LSB at
+slow_cold. boot_stress holds CLKC low, because no decision sets a device
+voltage there.
+
+The settle testbench runs two front ends on their own supplies. One takes
+the step pair (+512 LSB at cycle 3, then -256 LSB at cycle 4), the other
+takes code 256 at cycle 3 and holds it. ``benches/settle_time.py`` prints
+t_vtop_ns (VTOP from the first step until the bit-9 decision, against its
+value at cycle 4), t_vtop_vh_ns (VTOP - VH from the second step over 60 ns,
+against the held copy), their later as t_settle_ns, and residue_lsb (VTOP -
+VH less the copy's at the bit-8 decision). One LSB at the top plate is the
+MSB step over 512.
 
 CPU time
 --------
@@ -56,12 +84,12 @@ conv          slow_hot, three samples                          237 to 242
 conv          slow_cold, three samples                         230 to 253
 conv          fast_hot, three samples                          219 to 231
 conv          fast_cold, three samples                         229 to 244
-boot_stress   fast_cold                                        138
-track         slow_cold, fast_hot                              98, 92
-sample_offset every corner                                     13 to 14
-leak          fast_hot                                         14
-settle        slow_cold                                        5
-reset         every corner                                     3 to 4
+boot_stress   slow_cold, fast_cold                             about 195 each
+track         slow_cold                                        118
+sample_offset typ                                              23
+leak          fast_hot                                         34
+settle        slow_cold                                        14
+reset         typ                                              8
 comp          every corner                                     1 to 2
 latch_speed   every corner                                     1 to 2
 agree         every corner, 10 points, three at once           222 to 260
@@ -71,6 +99,16 @@ array_dnl     typ, slow_cold, fast_hot                         under 1
 caps          typ, slow_cold, fast_hot                         about 2
 layout_rules  none                                             about 2
 ============= ================================================ ===================
+
+The six front-end decks changed with the real comparator loads (boot_stress,
+track, sample_offset, leak, settle and reset) were timed again as the user
+CPU time of ``signoff sim`` on one corner each, and boot_stress as half of a
+run of both corners, on a machine shared with other runs. Before the change
+they took 138 s (boot_stress at fast_cold alone), 98 s, 13 to 14 s, 14 s,
+5 s and 3 to 4 s in the sign-off run. The boot_stress row now runs at two
+corners and with a fifth case, so it adds about 250 s of CPU. Over the
+corners of their rows the six decks take about 830 s of CPU, against about
+430 s before.
 
 The conv runs are about 30 % longer than in the first cut, because the
 extracted array carries every wiring capacitance as its own element. The

@@ -100,7 +100,7 @@ microamps when the legs throw VTOP up by about 0.8 V after a full-scale input
 step (see ``doc/notes.rst``). With the boosted gate the drive is the same at
 every VCM, and the off state is unchanged, because GATE is at VSS while RST is
 low. The VTOP switch could therefore be made narrow for leakage. At 4 um it
-gives 263 ohm at slow_cold and loses 0.12 LSB in the first trial at fast_hot.
+gives 275 ohm at slow_cold and loses 0.075 LSB in the first trial at fast_hot.
 
 The booster is charged only while RST is low. In reset RST is high, so the
 logic spends the first cycle after RST_N is released with RST low (a
@@ -108,13 +108,27 @@ precharge cycle) before it starts the first conversion. Without that cycle the
 first conversion after reset sampled with an unboosted gate and was off by 32
 to 47 codes at slow_cold.
 
-The VX switch (1.1 um) and the VH switch are the VTOP switch scaled by the
-capacitance on their nodes, so the three nodes step alike at RST falling.
-The step on VX then puts no charge across the bridge, and the step on VH
-cancels the one on VTOP at the comparator. The VH switch's scaled width is
-2.1 um. It is drawn at 2.0 um, so VH steps about 0.07 LSB less than VTOP, and
-that remainder offsets the input kick that the 1 kohm source leaves on the
-held input (``doc/notes.rst``, the sampled input's offset budget).
+The VH switch is the VTOP switch scaled by the capacitance on VH, so the two
+nodes step alike at RST falling and the step on VH cancels the one on VTOP
+at the comparator. The VH switch's scaled width is 2.1 um. It is drawn at
+2.0 um, so VH steps about 0.06 LSB less than VTOP, and that remainder offsets
+the input kick that the 1 kohm source leaves on the held input
+(``doc/notes.rst``, the sampled input's offset budget).
+
+VX must step alike as well, so that no charge crosses the bridge, but it
+needs a switch of its own kind. When the LSB bank is high, VX rises to about
+1.24 V, which is more than VDD + 0.1 V (1.18 V at 1.08 V) above a gate at
+VSS. The VX switch is therefore two NMOS in series. XMX1 on VX has its own
+gate GATEX, which XMPX lifts with GATE from the boost capacitor while RST is
+high, and which XMNGX and XMNRX return to VCM while RST is low, so XMX1
+never sees more than VX - VCM. XMX2 on VCM shares GATE and blocks when VX is
+below VCM. At RST falling GATE falls first, so XMX2 sets the sample, and the
+charge of both devices lands on VX and on the node between them (VXMID,
+left at 0.2 to 0.3 V). Their widths (0.6 and 1.1 um) were chosen for a VX step
+equal to the VTOP step, which holds within 0.16 mV at every corner of the
+reset testbench. For example, at typ VTOP steps by -1.86 mV and VX by
+-1.76 mV. GATEX is a load on the boost capacitor, so the boosted gate sits
+18 mV lower than with one VX switch (reset testbench at typ).
 
 ========= ============= ==========================================================
 device    W/L (um)      role
@@ -130,7 +144,11 @@ XMNV      1/0.13        BOT to VCM while RST is high, gated by GATE
 XMNP/XMNQ 0.6, 0.3/0.13 gate of XMPT to BOT while RST is high
 XMPP      0.3/0.13      gate of XMPT to TOP while RST is low
 XMT       4/0.13        VTOP switch
-XMX       1.1/0.13      VX switch
+XMX1      0.6/0.13      VX switch on VX, gate GATEX
+XMX2      1.1/0.13      VX switch on VCM, gate GATE
+XMPX      0.5/0.13      TOP to GATEX while RST is high
+XMNGX     1/0.13        GATEX to MIDX while RST is low, takes the boosted voltage
+XMNRX     1/0.13        MIDX to VCM while RST is low
 XMH       2.0/0.13      VH switch
 XCH       40 x 40       hold capacitor, 2.41 pF
 ========= ============= ==========================================================
@@ -139,28 +157,32 @@ Results
 -------
 
 Budgets are those of the block. A miss is marked. LSB figures are referred to
-the converter's input (1 LSB = 0.879 mV). The bootswitch figures come from dev
-runs of ``boot_stress.sp`` with ``signoff sim``, the others from the sign-off
-run (``signoff run signoff/plasar.toml``), all on the schematic.
+the converter's input (1 LSB = 0.879 mV). Every figure comes from a
+``signoff sim`` run of the named deck on the present netlists, with the
+schematic blocks and the extracted array.
 
 =============================================== ==================== ================== ============================= =========
 figure                                          budget               deck               result (corner)               status
 =============================================== ==================== ================== ============================= =========
 legs in parallel, VIN = 0.9 V                   at most 400 ohm      boot_stress.sp     106 ohm (slow_cold)           met
-bootswitch current at 1 MS/s                    at most 4 uA         boot_stress.sp     0.11 uA (typ), 0.13 uA        met
+bootswitch current at 1 MS/s                    at most 4 uA         boot_stress.sp     0.12 uA (slow_cold), 0.12 uA  met
                                                                                         (fast_cold)
-largest steady device voltage                   at most VDD + 0.1 V  boot_stress.sp     1.34 V of 1.42 V (fast_cold)  met
-leg voltages above VDD + 0.1 V, turn-on edge    recorded             boot_stress.sp     0 ns (fast_cold)              recorded
-core voltages above VDD + 0.1 V, turn-on edge   recorded             boot_stress.sp     0.08 to 0.11 ns (fast_cold)   recorded
-VTOP switch on-resistance at VCM                at most 400 ohm      reset.sp           263 ohm (slow_cold), 308 ohm  met
+largest steady device voltage                   at most VDD + 0.1 V  boot_stress.sp     1.34 V of 1.42 V (fast_cold), met
+                                                                                        1.10 V of 1.18 V (slow_cold)
+VX switch and GATEX devices, steady             at most VDD + 0.1 V  boot_stress.sp     0.99 V of 1.18 V (slow_cold), met
+                                                                                        1.20 V of 1.42 V (fast_cold)
+leg voltages above VDD + 0.1 V, turn-on edge    recorded             boot_stress.sp     0 ns (both)                   recorded
+core voltages above VDD + 0.1 V, turn-on edge   recorded             boot_stress.sp     0.08 to 0.13 ns (fast_cold),  recorded
+                                                                                        0.27 to 0.31 ns (slow_cold)
+VTOP switch on-resistance at VCM                at most 400 ohm      reset.sp           275 ohm (slow_cold), 318 ohm  met
                                                                                         (slow_hot)
-pedestal after the replica                      at most 0.2 LSB      reset.sp           -0.073 LSB (typ)              met
-VTOP charge loss, first trial, 62.5 ns          at most 0.25 LSB     leak.sp            0.12 LSB (fast_hot)           met
-VTOP charge loss, 625 ns (check)                at most 0.25 LSB     leak.sp            1.2 LSB (fast_hot)            missed
-tracking, 0.84 V rising step                    at most 0.25 LSB     track.sp           -0.066 LSB (slow_cold)        met
-tracking, 0.78 V falling step                   at most 0.25 LSB     track.sp           0.042 LSB (slow_cold)         met
-VIN falls 2 ns after SMP                        at most 0.25 LSB     track.sp           0.0002 LSB (fast_hot)         met
-VIN falls at RST falling, while SMP is high     reported             track.sp           -69 LSB (slow_cold), -83 LSB  not allowed
+pedestal after the replica                      at most 0.2 LSB      reset.sp           -0.068 LSB (typ, slow_cold)   met
+VTOP charge loss, first trial, 62.5 ns          at most 0.25 LSB     leak.sp            0.075 LSB (fast_hot)          met
+VTOP charge loss, 625 ns (check)                at most 0.25 LSB     leak.sp            0.75 LSB (fast_hot)           missed
+tracking, 0.84 V rising step                    at most 0.25 LSB     track.sp           -0.107 LSB (slow_cold)        met
+tracking, 0.78 V falling step                   at most 0.25 LSB     track.sp           0.083 LSB (slow_cold)         met
+VIN falls 2 ns after SMP                        at most 0.25 LSB     track.sp           0.005 LSB (fast_hot)          met
+VIN falls at RST falling, while SMP is high     reported             track.sp           -63 LSB (slow_cold), -75 LSB  not allowed
                                                                                         (fast_hot)
 =============================================== ==================== ================== ============================= =========
 
@@ -169,24 +191,24 @@ tracking loop leaves. The plan's 0.9 kohm would not settle a full-scale step
 once VCM's own 1 kohm is counted in the loop (review case S1).
 
 The reset testbench gives the steps at RST falling and the pedestal at every
-corner (clean-clone CI run, extracted array). Without the replica the
-pedestal would be 1.8 to 3.3 LSB.
+corner. Without the replica the pedestal would be 1.6 to 3.0 LSB.
 
-=========== ============ =========== ============== =================== ===========
-corner      VTOP (mV)    VH (mV)     pedestal (LSB) without VH (LSB)    VTOP switch
-=========== ============ =========== ============== =================== ===========
-typ         -2.026       -1.967      -0.073         -2.50               200 ohm
-slow_hot    -1.471       -1.419      -0.064         -1.80               308 ohm
-slow_cold   -1.439       -1.381      -0.071         -1.78               263 ohm
-fast_hot    -2.693       -2.643      -0.062         -3.31               205 ohm
-fast_cold   -2.670       -2.617      -0.066         -3.32               155 ohm
-=========== ============ =========== ============== =================== ===========
+=========== ============ =========== =========== ============== =================== ===========
+corner      VTOP (mV)    VH (mV)     VX (mV)     pedestal (LSB) without VH (LSB)    VTOP switch
+=========== ============ =========== =========== ============== =================== ===========
+typ         -1.862       -1.808      -1.757      -0.068         -2.31               206 ohm
+slow_hot    -1.362       -1.311      -1.348      -0.063         -1.68               318 ohm
+slow_cold   -1.327       -1.272      -1.325      -0.068         -1.64               275 ohm
+fast_hot    -2.351       -2.311      -2.343      -0.050         -2.94               210 ohm
+fast_cold   -2.395       -2.349      -2.240      -0.058         -3.00               159 ohm
+=========== ============ =========== =========== ============== =================== ===========
 
-The leakage testbench holds VTOP at its first-trial value (37 mV at fast_hot for
-an input near full scale), which it takes from an array loaded by the preamp
-pair. The highest judged input (958.5 LSB) puts VTOP at 90 mV and loses
-0.032 LSB in the first trial. The 625 ns check assumes that VTOP stays at its
-lowest for all ten decisions, which it does only during the first trial.
+The leakage testbench holds VTOP at its first-trial value, which it reads
+just before the bit-9 decision from an array loaded by the preamp and the
+latch (56 mV at fast_hot for an input at VREF). The highest judged input
+(959.5 LSB) puts VTOP at 105 mV and loses 0.021 LSB in the first trial. The
+625 ns check assumes that VTOP stays at its lowest for all ten decisions,
+which it does only during the first trial.
 
 The tracking testbench samples through the 1 kohm source and the 1 kohm VCM
 source with the cycle-map timing. The 128 LSB case is the step between the DC
@@ -197,8 +219,8 @@ high.
 =========== ================ ================= ============== ============= ==============
 corner      rising 0.84 V    falling 0.78 V    rising 128 LSB hold (LSB)    early (LSB)
 =========== ================ ================= ============== ============= ==============
-slow_cold   -0.066           0.042             -0.030         below 0.001   -69
-fast_hot    -0.016           0.013             -0.009         below 0.001   -83
+slow_cold   -0.107           0.083             -0.015         below 0.001   -63
+fast_hot    -0.016           0.018             -0.005         0.005         -75
 =========== ================ ================= ============== ============= ==============
 
 Misses
@@ -222,16 +244,18 @@ deck                     what it does                                           
 benches/reset.sp         steps on VTOP and VH at RST falling, pedestal, VTOP switch   every corner (row reset_pedestal)
                          resistance
 benches/leak.sp          charge through the off VTOP switch at the first-trial VTOP   fast_hot (row leak)
-benches/track.sp         sampling error after input steps and early input changes     slow_cold, fast_hot (rows track and
-                                                                                      track_hold)
-benches/boot_stress.sp   device voltages of every leg and the core, on-resistance,    no row, dev runs at fast_cold, slow_cold
-                         supply current, start-up                                     and typ
+benches/track.sp         sampling error after input steps and early input changes     slow_cold, fast_hot (rows track,
+                                                                                      track_hold and track_bound)
+benches/boot_stress.sp   device voltages of every leg, the core and dac_reset, VX,    slow_cold, fast_cold (row boot_stress)
+                         on-resistance, supply current, start-up
 ======================== ============================================================ ==========================================
 
-The reset, leakage and tracking testbenches put a kit PMOS pair sized as the
-preamp's input pair (16 fingers of 8/0.5 um) on VTOP and VH, because its gate
-capacitance changes the gain from the plates to VTOP by a few percent. They
-hold RST low for their first 50 ns so that the booster is charged before the
-first reset phase. The boot stress testbench drives the plates with
+The reset, leakage and tracking testbenches load VTOP and VH with the
+preamp and the latch, as the converter does (``doc/benches.rst``), and read
+them just before CLKC rises. They hold RST low for their first 50 ns so that
+the booster is charged before the first reset phase. The boot stress
+testbench has a fifth case in which the LSB bank is at VREFP from cycle 9
+until cycle 14, with VIN = 0.45 V and the MSB plates at VREFP, so VX reaches
+1.248 V at slow_cold. The boot stress testbench drives the plates with
 ``dac_drivers`` so that their edges are realistic. An ideal switch there pulled
 GATE 0.18 V below VSS through the leg overlap capacitance.

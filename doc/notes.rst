@@ -387,3 +387,161 @@ only a warning). The rppd load resistors of the preamp print a note that
 V(i1,c) is above the model's vmax in every comparator testbench. The search
 now lets exactly that note pass and still fails every other warning, and its
 tests hold both cases.
+
+Real loads in the block testbenches
+-----------------------------------
+
+The reset, sample_offset, leak and track decks used to load VTOP and VH with
+a stand-in, a kit PMOS pair sized as the preamp's on an ideal 18.75 uA tail
+and ideal 50 kohm loads. They now carry the real ``preamp`` (IBIAS from a
+10 uA sink with 10 Mohm beside it) and the real ``latch`` on its outputs,
+with CLKC from a kit buffer (sg13g2_buf_2) high in the second half of every
+cycle from cycle 3 on, as the logic drives it. CMP carries 10 fF, and VTOP,
+VH and the preamp outputs the wire estimates of ``plasar_core``. Each deck
+reads VTOP and VH just before CLKC rises, where the comparator decides, so a
+reading before the first decision (the pedestal, the first-trial VTOP, the
+tracking error) holds no kick at all. sample_offset reads after decisions
+too. At slow_cold the same deck with CLKC held low (a scratch copy) moved the
+cycle-4 reading by 2 uV (0.003 LSB), so the latch's kick has died out
+through the preamp's loads before the next reading.
+
+The figures below are from ``signoff sim`` runs of each deck at the corners
+of its rows, schematic blocks on the extracted array. "Stand-in" is the old
+deck, "real loads" the new deck on the old VX switch, and "final" the new
+deck with the VX switch and the B8 driver of the next two sections.
+
+============= ============== ========== ========== ==========
+figure        corner         stand-in   real loads final
+============= ============== ========== ========== ==========
+pedestal_lsb  typ            -0.073     -0.080     -0.068
+pedestal_lsb  slow_hot       -0.064     -0.069     -0.063
+pedestal_lsb  slow_cold      -0.071     -0.076     -0.068
+pedestal_lsb  fast_hot       -0.062     -0.069     -0.050
+pedestal_lsb  fast_cold      -0.066     -0.075     -0.058
+offset_lsb    typ            -0.108     -0.120     -0.092
+offset_lsb    slow_hot       -0.118     -0.155     -0.136
+offset_lsb    slow_cold      -0.091     -0.154     -0.116
+offset_lsb    fast_hot       -0.182     -0.173     -0.156
+offset_lsb    fast_cold      -0.128     -0.119     -0.102
+leak_lsb      fast_hot       0.104      0.075      0.075
+track_err_lsb slow_cold      -0.093     -0.095     -0.107
+track_err_lsb fast_hot       0.017      0.017      0.018
+hold_fall     slow_cold      0.000      0.000      0.000
+hold_fall     fast_hot       0.006      0.006      0.005
+bound_fall    slow_cold      -0.001     -0.005     -0.005
+bound_fall    fast_hot       -0.046     -0.008     -0.009
+============= ============== ========== ========== ==========
+
+With the real preamp the gain from one code to VTOP - VH at slow_cold fell
+from 0.653 to 0.579 mV (sample_offset). The deck divides by its own gain, so
+its offset stays absolute. The first-trial VTOP of the leak deck is now read
+just before the bit-9 decision, 31 ns after the trial code rather than
+10 ns, and it is 56 mV rather than 43 mV at fast_hot, so the off VTOP switch
+leaks less. The replica switch XMH was left
+at 2.0 um: both rows keep their margin, and it will be trimmed again with a
+larger CH.
+
+The MSB step pair and the B8 driver
+-----------------------------------
+
+The settle deck now makes the step pair of review finding N3. One front end
+goes +512 LSB at cycle 3 (B9 to VREFP) and -256 LSB at cycle 4 (B9 back to
+VREFN, B8 to VREFP), and a copy on its own supplies takes code 256 at cycle 3
+and holds it. Both carry the real latch, clocked as in the converter.
+``benches/settle_time.py`` judges VTOP from the first step to the bit-9
+decision against its value at cycle 4, and VTOP - VH from the second step
+against the copy. The LSB at the top plate is the MSB step over 512.
+
+With the drivers as they were, the row missed at slow_cold: t_settle_ns was
+30.75 ns against 30 ns, and at the bit-8 decision VTOP - VH read 0.418 LSB
+below the copy (residue_lsb = -0.418). VTOP alone settled in 12.15 ns after
+the first step. The second step set the miss. B9 falls through its 1.8 um
+NMOS faster than B8 rises through its 1.8 um PMOS, so VTOP fell from 0.865 V
+to 0.431 V, below VH, before it rose to 0.656 V, and B8 was pulled to
+-0.24 V. Both preamp outputs were pulled down with it and VH dipped by
+14 mV. Against the copy, VTOP alone took 29.6 ns to settle to 0.5 LSB and VH
+alone 25.9 ns.
+
+============ ============================================ ============ ============= ========
+attempt      what was tried                               t_settle_ns  residue_lsb   status
+============ ============================================ ============ ============= ========
+1            drivers as before (B8 PMOS 1.8 um)           30.75        -0.418        missed
+2            B8 PMOS 3.6 um in two fingers                14.2         0.006         met
+3            B8 PMOS 5.4 um                               12.7         0.024         met
+============ ============================================ ============ ============= ========
+
+All three are ``settle`` at slow_cold with the extracted array (attempts 2
+and 3 in a scratch copy of the netlist, attempt 2 again with ``signoff sim``).
+The B8 PMOS is now 3.6 um, twice the usual ratio to its NMOS. VTOP still
+dips after the second step, but only to 0.524 V, above VH, and t_vtop_vh_ns
+is 14.2 ns. The step pair judges
+the bit-8 decision alone. The same race between a falling bit's NMOS and the
+next bit's PMOS exists at every lower bit with half the step, and was not
+simulated. The planted fault (``tests/faults/msb_driver_unit_width.patch``,
+whose context follows the new lines) still fails the settle row, with
+59.95 ns on a patched copy of the project.
+
+At the other corners the same deck gives t_settle_ns of 14.2 ns (typ),
+19.55 ns (slow_hot), 18.3 ns (fast_hot) and 11.85 ns (fast_cold), set by
+VTOP's first step each time. residue_lsb is 0.008, 0.119, 0.041 and
+0.006 LSB. At slow_hot the residue at the bit-8 decision is above the
+0.1 LSB that the plan allows the comparator's memory and the residue
+together, so the memory work will have to count it.
+
+The VX switch and the stress bound
+----------------------------------
+
+boot_stress held B3..B0 at VREFN, so VX never rose there, and it ran at
+fast_cold alone. It now has a fifth case, VIN = 0.45 V with the MSB plates at
+VREFP, in which the LSB bank is at VREFP from cycle 9 until cycle 14, and the
+row runs at slow_cold and fast_cold. On the single VX switch (1.1 um, gate at
+VSS when off) that case put VX at 1.248 V at slow_cold, so the switch's VGD
+was 1.248 V against the bound of 1.18 V and stress_margin_v was -0.068 V
+(fast_cold 0.083 V). Before the case was added, the row gave 0.080 V at
+fast_cold and 0.077 V at slow_cold.
+
+The switch is now two NMOS in series. XMX1 on VX has its own gate GATEX,
+lifted from the boost capacitor through XMPX while RST is high and returned
+to VCM through XMNGX and XMNRX while RST is low. XMX2 on VCM keeps GATE. The
+VX switch should still step VX with VTOP at RST falling, so each attempt was
+first run with ``reset`` at typ.
+
+======== ======================================================= ============= ============== =========
+attempt  what was tried                                          VX step (mV)  VTOP step (mV) status
+======== ======================================================= ============= ============== =========
+1        XMX1 and XMX2 2.2 um, GATEX stack 2 um, XMPX 1 um       -4.70         -1.72          missed
+2        XMX1 1.1 um, XMX2 2.2 um                                -3.12         -1.76          missed
+3        XMX1 and XMX2 2.2 um, GATEX stack 4 um, XMPX 0.5 um     -4.44         -1.51          missed
+4        XMX1 0.6 um, XMX2 1.1 um, GATEX stack 1 um, XMPX 0.5 um -1.76         -1.86          met
+======== ======================================================= ============= ============== =========
+
+The single switch gave -2.03 mV on VX against -2.02 mV on VTOP. A trace of
+attempt 2 showed why the series pair puts more on VX. GATE falls within
+0.2 ns of RST, while GATEX, which stops at VCM, takes about 0.5 ns. XMX2
+therefore opens first, and its charge and all of XMX1's land on VX and on the node between
+them, VXMID, which is left at about 0.2 V. A wider GATEX stack (attempt 3)
+did not make GATEX the faster one and loaded the boost capacitor more. So
+the widths were cut instead. A scratch sweep of the widths at typ (XMX1,
+XMX2 and stack in um) gave VX and VTOP steps of -1.63 and -1.47 mV for 0.8,
+0.8 and 4, -2.39 and -1.71 mV for 1.1, 1.1 and 2, -1.97 and -1.68 mV for
+1.1, 0.6 and 2, -1.33 and -1.69 mV for 0.6, 0.6 and 2, and -1.66 and
+-1.72 mV for 0.6, 1.1 and 2.
+
+With attempt 4, boot_stress gives 0.083 V of margin at both corners, and the
+row's worst is the bootswitch core again. The VX switch with its gate devices
+reaches at most 0.99 V at slow_cold (bound 1.18 V) and 1.20 V at fast_cold
+(bound 1.42 V), in each case the boosted gate over VCM while the switch is
+on. In the LSB-high case at slow_cold, with VX at 1.248 V, XMX1 sees at most
+0.96 V from VX to VXMID (VXMID stays above 0.29 V), and its gate sits at
+VCM, 0.80 V below VX (a scratch copy of the deck running that case alone).
+
+VX stays within 0.16 mV of VTOP at RST falling at every corner (reset). GATEX
+loads the boost capacitor, so the boosted gate is 18 mV lower at typ, the VTOP
+switch's on-resistance rose by 3 to 4 % (275 ohm at slow_cold, 318 ohm at
+slow_hot, budget 400 ohm), and the tracking error at slow_cold went from
+-0.095 to -0.107 LSB.
+
+As a check of the whole converter, ``conv`` with ``--samples 0`` gave
+err_lsb = 0, step_err_lsb = 0 and first_diff = 0 at typ and at slow_cold,
+with VX between 0.293 and 1.221 V at typ and between 0.311 and 1.222 V at
+slow_cold (extracted array).

@@ -20,9 +20,8 @@ XN9 B9 NG9 VREFN VSS sg13_lv_nmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd
 
 * B8, 16 Co
 * Its PMOS is twice the usual ratio. When bit 9 is cleared, B9 falls through
-* its NMOS while B8 rises, and with a PMOS of 1.8 um VTOP fell below VH, the
-* preamp swung the other way, and the bit-8 decision read 0.42 LSB low at
-* slow_cold (settle testbench, step pair).
+* its NMOS while B8 rises, and with a PMOS of 1.8 um VTOP fell below VH and
+* the bit-8 decision read 0.42 LSB low at slow_cold (settle, step pair).
 XP8 B8 PG8 VREFP VDD sg13_lv_pmos w=3.6u l=0.13u ng=2 as=1.224p ad=0.612p ps=8.56u pd=4.28u
 XN8 B8 NG8 VREFN VSS sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
 
