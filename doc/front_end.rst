@@ -120,15 +120,17 @@ needs a switch of its own kind. When the LSB bank is high, VX rises to about
 1.24 V, which is more than VDD + 0.1 V (1.18 V at 1.08 V) above a gate at
 VSS. The VX switch is therefore two NMOS in series. XMX1 on VX has its own
 gate GATEX, which XMPX lifts with GATE from the boost capacitor while RST is
-high, and which XMNGX and XMNRX return to VCM while RST is low, so XMX1
-never sees more than VX - VCM. XMX2 on VCM shares GATE and blocks when VX is
-below VCM. At RST falling GATE falls first, so XMX2 sets the sample, and the
-charge of both devices lands on VX and on the node between them (VXMID,
-left at 0.2 to 0.3 V). Their widths (0.6 and 1.1 um) were chosen for a VX step
-equal to the VTOP step, which holds within 0.16 mV at every corner of the
-reset testbench. For example, at typ VTOP steps by -1.86 mV and VX by
--1.76 mV. GATEX is a load on the boost capacitor, so the boosted gate sits
-18 mV lower than with one VX switch (reset testbench at typ).
+high, and which XMNGX and XMNRX return to VCM while RST is low, so the gate
+of XMX1 is never more than VX - VCM below VX. XMX2 on VCM shares GATE and
+blocks when VX is below VCM. At RST falling GATE falls first, so XMX2 sets
+the sample, and the charge of both devices lands on VX and on the node
+between them (VXMID, left at 0.2 to 0.3 V). XMX1's channel therefore sees VX
+less VXMID, at most 0.96 V at slow_cold. The widths (0.6 and 1.1 um) were
+chosen for a VX step equal to the VTOP step, which holds within 0.16 mV at
+every corner of the reset testbench. For example, at typ VTOP steps by
+-1.86 mV and VX by -1.76 mV. GATEX is a load on the boost capacitor, so the
+boosted gate sits 18 mV lower than with one VX switch (reset testbench at
+typ).
 
 ========= ============= ==========================================================
 device    W/L (um)      role

@@ -36,10 +36,10 @@ XMT VTOP GATE VCM VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.
 * Two NMOS in series, because VX reaches about 1.24 V when the LSB bank is
 * high, more than VDD + 0.1 V above a gate at VSS at 1.08 V. XMX1 on VX has
 * its own gate GATEX, boosted with GATE and returned to VCM while RST is low,
-* so it sees at most VX - VCM. XMX2 on VCM shares GATE and blocks when VX is
-* low. GATE falls first at RST falling, so XMX2 sets the sample and the
-* charge of both lands on VX. The widths are chosen so that VX still steps
-* with VTOP and the bridge carries no pedestal.
+* so its gate is at most VX - VCM below VX. XMX2 on VCM shares GATE and
+* blocks when VX is low. GATE falls first at RST falling, so XMX2 sets the
+* sample and the charge of both lands on VX. The widths are chosen so that VX
+* still steps with VTOP and the bridge carries no pedestal.
 XMX1 VX GATEX VXMID VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMX2 VXMID GATE VCM VSS sg13_lv_nmos w=1.1u l=0.13u as=0.374p ad=0.374p ps=2.88u pd=2.88u
 
