@@ -4,6 +4,7 @@
 import argparse
 import concurrent.futures
 import math
+import numbers
 import os
 import pathlib
 import re
@@ -24,7 +25,6 @@ LOGIC = ROOT / "ip" / "sar_io.spice"
 LOGIC_LIBRARY = ROOT / "build" / "sar_logic.so"
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 ARRAY = "dac_array"
-MIDSCALE = 512
 
 # Cycle map of the deck's clock
 CYCLE = 62.5e-9
@@ -32,10 +32,10 @@ FIRST_CONVERSION = 322.5e-9
 CONVERSION = 16 * CYCLE
 EDGE_TOLERANCE = 5e-9
 
-# Bit 9 is decided with CLKC high in the low half of cycle 3 and is kept or
-# cleared at the rising edge of cycle 4. We read B9 15 ns after that edge, once
-# the driver has settled (top-plate time constant at most 3 ns).
-BIT9_SETTLE = 15e-9
+# Bit b is decided with CLKC high in the low half of cycle 12 - b and is kept
+# or cleared at the rising edge of cycle 13 - b. We read the plates 15 ns after
+# that edge, once the drivers have settled (top-plate time constant at most 3 ns).
+PLATE_SETTLE = 15e-9
 FAST_MARGIN = 5e-9
 FULL_MARGIN = 25e-9
 
@@ -55,10 +55,23 @@ def edge(conversion, cycle):
     return FIRST_CONVERSION + conversion * CONVERSION + cycle * CYCLE
 
 
+def deciding_bit(code):
+    """The bit whose decision sets the transition code-1 to code, the code's lowest set bit."""
+    if isinstance(code, bool) or not isinstance(code, numbers.Integral) or not 1 <= code <= 1023:
+        raise SearchError(f"code {code!r} has no transition below it (1 to 1023)")
+    return (code & -code).bit_length() - 1
+
+
+def decided_at(code):
+    """When the plates show the decision that sets the transition, in the judged conversion."""
+    return edge(1, 13 - deciding_bit(code)) + PLATE_SETTLE
+
+
 def stop_time(code):
-    if code == MIDSCALE:
-        return edge(1, 4) + BIT9_SETTLE + FAST_MARGIN
-    return edge(1, 14) + FULL_MARGIN
+    """End of a point: right after the deciding bit, or after DOUT for an odd code."""
+    if deciding_bit(code) == 0:
+        return edge(1, 14) + FULL_MARGIN
+    return decided_at(code) + FAST_MARGIN
 
 
 # Netlist reading
@@ -197,15 +210,24 @@ def check_samples(time, rst, vdd):
                                 f"and {edge(1, 2) * 1e9:.1f} ns")
 
 
-def bit9_decision(table, vdd, vref):
-    """True when the second conversion keeps bit 9, read from the B9 bottom plate."""
+def plate_decision(table, vdd, vref, code):
+    """True when the second conversion gives code or more, read from the bottom plates.
+
+    Once the deciding bit b is kept or cleared, bits 9 to b of the result are
+    on their plates, and the code reaches the transition exactly when they
+    read code >> b or more.
+    """
     time = column(table, "time")
     check_samples(time, column(table, "rst"), vdd)
-    when = edge(1, 4) + BIT9_SETTLE
-    level = at(time, column(table, "b9"), when)
-    if abs(level - vref / 2) < 0.25 * vref:
-        raise WaveformError(f"B9 is {level:.3f} V at {when * 1e9:.1f} ns, neither VREFN nor VREFP")
-    return level > vref / 2
+    bit = deciding_bit(code)
+    when = decided_at(code)
+    upper = 0
+    for plate in range(9, bit - 1, -1):
+        level = at(time, column(table, f"b{plate}"), when)
+        if abs(level - vref / 2) < 0.25 * vref:
+            raise WaveformError(f"B{plate} is {level:.3f} V at {when * 1e9:.1f} ns, neither VREFN nor VREFP")
+        upper = upper << 1 | (level > vref / 2)
+    return upper >= code >> bit
 
 
 def code_decision(table, vdd, code):
@@ -223,6 +245,7 @@ class Converter:
         self.header = pathlib.Path(header).resolve()
         self.netlist = pathlib.Path(netlist).resolve()
         self.out_dir = pathlib.Path(out_dir).resolve()
+        deciding_bit(code)
         self.code = code
         self.ngspice = ngspice
         self.cpu_seconds = {}
@@ -266,9 +289,9 @@ class Converter:
         _, self.cpu_seconds[vin_lsb] = run_ngspice(self.ngspice, folder / "agree.sp", folder / "agree.log")
         try:
             table = read_table(table)
-            if self.code == MIDSCALE:
-                return bit9_decision(table, self.vdd, self.vref)
-            return code_decision(table, self.vdd, self.code)
+            if deciding_bit(self.code) == 0:
+                return code_decision(table, self.vdd, self.code)
+            return plate_decision(table, self.vdd, self.vref, self.code)
         except WaveformError as error:
             raise SearchError(f"point at {vin_lsb:.4f} LSB: {error}") from None
 
@@ -276,23 +299,30 @@ class Converter:
 # Search
 
 def search(header, netlist, out_dir, code, center_lsb, half_width_lsb=0.5, resolution_lsb=0.03, ngspice="ngspice",
-           simulate=None, jobs=3, spiceinit=None):
+           simulate=None, jobs=3, spiceinit=None, widen=0):
     """(transition in LSB, [(input in LSB, decision)]) of the transition code-1 -> code.
 
     simulate(vin_lsb, folder) gives the decision of one point, True when the
     converter reads code or more. It defaults to a Converter in ngspice.
-    Each round runs jobs points at once, evenly inside the bracket, so the
-    bracket shrinks by jobs + 1 a round.
+    When both ends of the bracket read on one side, the bracket steps by its
+    own width toward the transition, at most widen times, one point a step.
+    Each round then runs jobs points at once, evenly inside the bracket, so
+    the bracket shrinks by jobs + 1 a round.
     """
-    if not 1 <= code <= 1023:
-        raise SearchError(f"code {code} has no transition below it (1 to 1023)")
+    deciding_bit(code)
+    if widen < 0:
+        raise SearchError("the bracket can step out no fewer than zero times")
     if not (half_width_lsb > 0 and resolution_lsb > 0):
         raise SearchError("the half width and the resolution must be positive")
     if jobs < 1:
         raise SearchError("the search needs at least one point a round")
     low, high = center_lsb - half_width_lsb, center_lsb + half_width_lsb
-    if low < 0 or high > 1024:
-        raise SearchError(f"the bracket {low:.4f} to {high:.4f} LSB leaves the input range 0 to 1024 LSB")
+
+    def check_range():
+        if low < 0 or high > 1024:
+            raise SearchError(f"the bracket {low:.4f} to {high:.4f} LSB leaves the input range 0 to 1024 LSB")
+
+    check_range()
     out_dir = pathlib.Path(out_dir)
     if simulate is None:
         simulate = Converter(header, netlist, out_dir, code, ngspice, spiceinit)
@@ -306,12 +336,24 @@ def search(header, netlist, out_dir, code, center_lsb, half_width_lsb=0.5, resol
         points.extend(zip(inputs, decisions))
         return decisions
 
-    # bracket ends
+    # bracket ends, stepped out toward the transition while they agree
     decisions = run_round([low, high])
+    steps = 0
+    while decisions[0] == decisions[1] and steps < widen:
+        steps += 1
+        width = high - low
+        if decisions[0]:
+            low, high = low - width, low
+            check_range()
+            decisions = [run_round([low])[0], True]
+        else:
+            low, high = high, high + width
+            check_range()
+            decisions = [False, run_round([high])[0]]
     if decisions[0] == decisions[1]:
         side = "above" if decisions[0] else "below"
         raise SearchError(f"both ends of the bracket {low:.4f} to {high:.4f} LSB read {side} the transition to {code}, "
-                          f"so it lies outside the bracket")
+                          f"so it lies outside the bracket after {steps} steps out")
     if decisions[0]:
         raise SearchError(f"the bracket's low end {low:.4f} LSB reads at or above code {code} and its high end "
                           f"{high:.4f} LSB below it")
@@ -342,6 +384,7 @@ def main(argv=None):
     parser.add_argument("--netlist", help=f"netlist holding the extracted {ARRAY} (default $SIGNOFF_NETLIST)")
     parser.add_argument("--out", help="folder for the points (default $SIGNOFF_DIR)")
     parser.add_argument("--spiceinit", help="ngspice start-up file (default $SPICE_USERINIT_DIR/.spiceinit)")
+    parser.add_argument("--widen", type=int, default=0, help="steps of the bracket out toward the transition")
     parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at once, 1 or more")
     parser.add_argument("--ngspice", default="ngspice")
     args = parser.parse_args(argv)
@@ -352,7 +395,7 @@ def main(argv=None):
             raise SearchError(str(error)) from None
         converter = Converter(header, netlist, out, args.code, args.ngspice, args.spiceinit)
         transition, points = search(header, netlist, out, args.code, args.center, args.half_width, args.resolution,
-                                    args.ngspice, simulate=converter, jobs=args.jobs)
+                                    args.ngspice, simulate=converter, jobs=args.jobs, widen=args.widen)
     except SearchError as error:
         print(f"agree_search: {error}", file=sys.stderr)
         return 2

@@ -48,16 +48,27 @@ CEOC eoc 0 10f
 .control
 set num_threads=1
 save vsrc eoc dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
-+ xcore.rst xcore.b9 xcore.vtop xcore.vh
++ xcore.rst xcore.vtop xcore.vh xcore.b9 xcore.b8 xcore.b7 xcore.b6 xcore.b5
++ xcore.b4 xcore.b3 xcore.b2 xcore.b1 xcore.b0
 * Same step limit as conv, which needed it at slow_hot.
 tran 0.5n @STOP@ 0 2n
 linearize
 let rst = v(xcore.rst)
-let b9 = v(xcore.b9)
 let vtop = v(xcore.vtop)
 let vh = v(xcore.vh)
+let b9 = v(xcore.b9)
+let b8 = v(xcore.b8)
+let b7 = v(xcore.b7)
+let b6 = v(xcore.b6)
+let b5 = v(xcore.b5)
+let b4 = v(xcore.b4)
+let b3 = v(xcore.b3)
+let b2 = v(xcore.b2)
+let b1 = v(xcore.b1)
+let b0 = v(xcore.b0)
 set wr_singlescale
 set wr_vecnames
-wrdata agree.txt vsrc rst eoc b9 vtop vh dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
+wrdata agree.txt vsrc rst eoc vtop vh b9 b8 b7 b6 b5 b4 b3 b2 b1 b0
++ dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
 .endc
 .end

@@ -93,6 +93,66 @@ def test_bracket_outside_input_range_fails(tmp_path):
         agree_search.search(None, None, tmp_path, 1, 0.2, simulate=threshold_at(0.1))
 
 
+@pytest.mark.parametrize("level, steps", [(510.2, 1), (509.6, 2), (513.7, 2), (512.4, 1)])
+def test_bracket_steps_out_to_the_transition(tmp_path, level, steps):
+    transition, points = agree_search.search(None, None, tmp_path, 256, 511.5, simulate=threshold_at(level), widen=3)
+    assert transition == pytest.approx(level, abs=0.015)
+    assert len(points) == 2 + steps + 3 + 3 + 2
+    assert all(decision == (vin >= level) for vin, decision in points)
+
+
+def test_bracket_steps_out_no_more_than_asked(tmp_path):
+    with pytest.raises(agree_search.SearchError, match="after 2 steps out"):
+        agree_search.search(None, None, tmp_path, 512, 511.5, simulate=threshold_at(508.2), widen=2)
+
+
+def test_bracket_stepping_out_of_the_input_range_fails(tmp_path):
+    with pytest.raises(agree_search.SearchError, match="input range"):
+        agree_search.search(None, None, tmp_path, 1, 0.8, simulate=threshold_at(0.1), widen=3)
+
+
+# When a point stops
+
+@pytest.mark.parametrize("code, stop_ns", [(512, 1592.5), (256, 1655.0), (768, 1655.0), (384, 1717.5),
+                                           (64, 1780.0), (2, 2092.5), (65, 2222.5), (1023, 2222.5)])
+def test_stop_time_follows_the_deciding_bit(code, stop_ns):
+    assert agree_search.stop_time(code) == pytest.approx(stop_ns * 1e-9, abs=1e-15)
+
+
+@pytest.mark.parametrize("code", [0, 1024, -512, 256.0, "256", True, None])
+def test_garbled_code_fails(tmp_path, code):
+    with pytest.raises(agree_search.SearchError, match="no transition below it"):
+        agree_search.stop_time(code)
+    with pytest.raises(agree_search.SearchError, match="no transition below it"):
+        agree_search.search(None, None, tmp_path, code, 511.5, simulate=threshold_at(511.2))
+
+
+def plates_table(bits, code):
+    """RST and the bottom plates of a judged conversion that ends with the given bits on B9 down."""
+    time, rst = [0.0], [1.2]
+    for conversion in (0, 1):
+        fall = agree_search.edge(conversion, 2)
+        time += [fall - 1e-9, fall + 1e-9, agree_search.edge(conversion, 15) - 1e-9, agree_search.edge(conversion, 15)]
+        rst += [1.2, 0.0, 0.0, 1.2]
+    time.append(agree_search.stop_time(code))
+    rst.append(0.0)
+    table = {"time": time, "rst": rst}
+    for bit in range(10):
+        table[f"b{bit}"] = [0.9 * (bits >> bit & 1)] * len(time)
+    return table
+
+
+@pytest.mark.parametrize("bits, code, expected", [
+    (0b0100000000, 256, True), (0b0011111111, 256, False),
+    (0b0110000000, 384, True), (0b0101111111, 384, False),
+    (0b1000000000, 384, True), (0b0010000000, 384, False),
+    (0b1100000000, 768, True), (0b1011111111, 768, False),
+])
+def test_plates_above_the_deciding_bit_count(bits, code, expected):
+    # A higher bit that went the other way decides the side on its own.
+    assert agree_search.plate_decision(plates_table(bits, code), 1.2, 0.9, code) is expected
+
+
 # Reading a point
 
 def test_range_note_of_the_load_resistors_passes(tmp_path, fake_ngspice, monkeypatch):
@@ -106,6 +166,16 @@ def test_bit9_read_on_both_sides(tmp_path, fake_ngspice):
     assert point(511.7, tmp_path / "below") is False
     assert (tmp_path / "above" / ".spiceinit").is_file()
     assert "tran 0.5n 1592.50n" in (tmp_path / "above" / "agree.sp").read_text()
+
+
+@pytest.mark.parametrize("code, stop", [(256, "1655.00n"), (384, "1717.50n")])
+def test_carry_read_from_the_plates(tmp_path, fake_ngspice, monkeypatch, code, stop):
+    monkeypatch.setenv("AGREE_THRESHOLD", f"{code - 0.3}")
+    monkeypatch.setenv("AGREE_CODE", str(code))
+    point = converter(tmp_path, fake_ngspice, code=code)
+    assert point(code - 0.2, tmp_path / "above") is True
+    assert point(code - 0.4, tmp_path / "below") is False
+    assert f"tran 0.5n {stop}" in (tmp_path / "above" / "agree.sp").read_text()
 
 
 def test_low_code_read_from_dout(tmp_path, fake_ngspice, monkeypatch):

@@ -32,20 +32,25 @@ def table(vin_lsb, stop, threshold, code, fault):
     for step in range(steps + 1):
         when = step * 0.5
         rst = 0.0 if when < 261 or low_between(when, rst_low) else VDD
-        if when < 1510:
-            b9 = vin_lsb * VREF / 1024
-        elif when < 1572.5:
-            b9 = VREF
-        else:
-            b9 = VREF / 2 if fault == "unknown" else VREF if upper else 0.0
+        plates = []
+        for bit in range(9, -1, -1):
+            # trial in cycle 12 - bit of the second conversion, kept or cleared at the next edge
+            trial = 1322.5 + 62.5 * (12 - bit)
+            if when < trial:
+                plates.append(vin_lsb * VREF / 1024 if bit >= 4 else 0.0)
+            elif when < trial + 62.5:
+                plates.append(VREF)
+            else:
+                plates.append(VREF / 2 if fault == "unknown" else VREF * (result >> bit & 1))
         eoc = VDD if low_between(when, eoc_high) else 0.0
         shown = result if when >= 1135 else 0
         bits = [VDD * (shown >> bit & 1) for bit in range(9, -1, -1)]
-        row = [when * NS, vin_lsb * VREF / 1024, rst, eoc, b9, 0.45, 0.45, *bits]
+        row = [when * NS, vin_lsb * VREF / 1024, rst, eoc, 0.45, 0.45, *plates, *bits]
         rows.append(" ".join(f"{value:.9e}" for value in row))
-    names = ["time", "vsrc", "rst", "eoc", "b9", "vtop", "vh"] + [f"dout{bit}" for bit in range(9, -1, -1)]
+    names = (["time", "vsrc", "rst", "eoc", "vtop", "vh"] + [f"b{bit}" for bit in range(9, -1, -1)]
+             + [f"dout{bit}" for bit in range(9, -1, -1)])
     if fault == "no_b9":
-        names[4] = "b8"
+        names[6] = "bx"
     if fault == "garbled":
         rows[len(rows) // 2] = rows[len(rows) // 2].replace("e", "x", 1)
     return "\n".join([" ".join(names), *rows]) + "\n"
