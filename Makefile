@@ -9,7 +9,7 @@ VVP ?= vvp
 LOGIC_RTL := rtl/sar_ctrl.sv rtl/sar_logic.sv
 LOGIC_OBJ := $(BUILD)/sar_logic_obj_dir
 
-.PHONY: all logic logic-bench cells layout layout-png conv crossings flow agree-trace datasheet test signoff clean python-deps
+.PHONY: all logic logic-bench cells layout layout-png conv crossings flow agree-trace carry-trace datasheet test signoff clean python-deps
 
 all: logic cells layout
 
@@ -87,6 +87,18 @@ agree-trace: logic layout
 	SIGNOFF_VREF=0.9 SIGNOFF_CORNER=fast_hot python3 -m model.agree --code 65 \
 	  --header $(BUILD)/agree_fast_hot/spec/agree/fast_hot/header.spice \
 	  --netlist $(BUILD)/agree_fast_hot/spec/agree/fast_hot/cells.spice --out $(BUILD)/agree_trace_65
+
+# Every carry of bits 9 to 6 at every corner against the model, outside CI
+# (doc/model.rst). A corner whose search fails still leaves its other rows.
+TRACE_CORNERS := typ slow_hot slow_cold fast_hot fast_cold
+
+carry-trace: logic layout
+	@status=0; for corner in $(TRACE_CORNERS); do \
+	  rm -rf $(BUILD)/carry_trace/$$corner; \
+	  signoff sim signoff/plasar.toml carry_trace --corner $$corner --samples 0 --out $(BUILD)/carry_trace/$$corner \
+	    || status=1; \
+	done; \
+	python3 -m model.carry_trace --collect $(BUILD)/carry_trace || status=1; exit $$status
 
 # Block benches at the crossings of the ranges, outside CI (doc/crossings.rst)
 crossings: logic

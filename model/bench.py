@@ -15,10 +15,10 @@ INSTANCES = 500
 SEED = 20261224
 DNL_LIMIT = 0.6
 
-# Comparator offset sigma of the offset deck over 30 mismatch seeds at typ
-# (doc/notes.rst). It moves every transition alike, so it leaves DNL and INL
-# alone and SNDR nearly so.
-OFFSET_SIGMA_LSB = 0.89
+# Fixed mismatch seeds of the offset deck's short run at the bench's corner.
+# The offset moves every transition alike, so its sigma leaves DNL and INL
+# alone and SNDR nearly so, and twelve seeds are enough.
+OFFSET_SEEDS = range(1, 13)
 
 
 class BenchError(Exception):
@@ -38,22 +38,27 @@ def hold_capacitor(netlist_text):
     raise BenchError("dac_reset holds no cap_cmim on VH")
 
 
-def simulate(array, front, hold_ff, vref, kelvin, instances=INSTANCES, seed=SEED, mismatch_um=dac.MISMATCH_UM):
-    """Every instance's linearity and SNDR; the figures and the curves for the datasheet."""
+def simulate(array, front, hold_ff, vref, kelvin, instances=INSTANCES, seed=SEED, mismatch_um=dac.MISMATCH_UM,
+             memory=None):
+    """Every instance's linearity and SNDR; the figures and the curves for the datasheet.
+
+    memory is the comparator's Memory in LSB, or None for none.
+    """
     generator = np.random.default_rng(seed)
     lsb = vref / converter.CODES
     g_in = array.input_gain()
+    memory_v = memory.scaled(lsb) if memory is not None else None
 
-    # Mismatch, parasitics and offset only: the noise-free transitions (L1)
     deviation = array.draw_mismatch(generator, instances, mismatch_um)
     levels = array.dac_levels(vref, deviation)
-    dnl, inl, missing = converter.linearity(levels)
+    offset_lsb = (front["comparator_offset_lsb"]
+                  + front["comparator_offset_sigma_lsb"] * generator.standard_normal(instances))
+
+    # Mismatch, parasitics, offset and memory only: the noise-free transitions (L1)
+    dnl, inl, missing = converter.linearity(levels, memory_v, offset_lsb * lsb)
     dnl_worst = np.abs(dnl).max(axis=1)
     inl_worst = np.abs(inl).max(axis=1)
     passed = (dnl_worst <= DNL_LIMIT) & (missing == 0)
-
-    offset_lsb = (front["comparator_offset_lsb"]
-                  + OFFSET_SIGMA_LSB * generator.standard_normal(instances))
 
     # Noise at each sample and at each decision, for SNDR alone
     ktc_top_v = np.sqrt(array.ktc_top_v2(kelvin)) / g_in
@@ -69,14 +74,15 @@ def simulate(array, front, hold_ff, vref, kelvin, instances=INSTANCES, seed=SEED
         def threshold(bit, index=index):
             return offset_lsb[index] * lsb + comparator_v * generator.standard_normal(vin.shape)
 
-        codes[index] = converter.convert(held, levels[index], threshold)
+        codes[index] = converter.convert(held, levels[index], threshold, memory_v)
         sndr[index] = converter.sndr_db(codes[index])
 
     # Budget in LSB rms: the median instance's INL stands for mismatch and parasitics
     by_dnl = np.argsort(dnl_worst)
     median_dnl, worst_dnl = by_dnl[instances // 2], by_dnl[-1]
     median_sndr = np.argsort(sndr)[instances // 2]
-    nominal_dnl, nominal_inl, _ = converter.linearity(array.dac_levels(vref))
+    nominal_dnl, nominal_inl, _ = converter.linearity(array.dac_levels(vref), memory_v,
+                                                      front["comparator_offset_lsb"] * lsb)
     budget = {
         "quantization": 1 / np.sqrt(12),
         "ktc_top": ktc_top_v / lsb,
@@ -100,7 +106,10 @@ def simulate(array, front, hold_ff, vref, kelvin, instances=INSTANCES, seed=SEED
         "inl_systematic_lsb": float(np.abs(nominal_inl).max()),
         "comparator_noise_lsb": front["comparator_noise_lsb"],
         "comparator_offset_lsb": front["comparator_offset_lsb"],
+        "comparator_offset_sigma_lsb": front["comparator_offset_sigma_lsb"],
         "sample_offset_lsb": front["sample_offset_lsb"],
+        "memory_shift_high_lsb": memory.shift_high if memory is not None else 0.0,
+        "memory_shift_low_lsb": memory.shift_low if memory is not None else 0.0,
         "ktc_top_lsb": budget["ktc_top"],
         "ktc_hold_lsb": budget["ktc_hold"],
         "noise_total_lsb": float(np.sqrt(total)),
@@ -148,6 +157,7 @@ def main(argv=None):
     parser.add_argument("--netlist", help="cells of the corner (default $SIGNOFF_NETLIST)")
     parser.add_argument("--out", help="folder for the runs and model.json (default $SIGNOFF_DIR)")
     parser.add_argument("--instances", type=int, default=INSTANCES)
+    parser.add_argument("--jobs", type=int, default=3, help="offset runs at once")
     parser.add_argument("--ngspice", default="ngspice")
     args = parser.parse_args(argv)
     try:
@@ -158,15 +168,20 @@ def main(argv=None):
         array = dac.from_extraction(header, netlist, out / "caps", args.ngspice)
         hold_ff = spice.capacitance(header, hold_capacitor(netlist.read_text()), out / "hold", args.ngspice)
         front = spice.front_end(header, netlist, out, args.ngspice)
-        figures, report = simulate(array, front, hold_ff, vref, kelvin, args.instances)
-    except (BenchError, dac.ArrayError, spice.SimulationError, dac.cap_report.ReportError) as error:
+        front["comparator_offset_sigma_lsb"], offsets = spice.offset_sigma(
+            header, netlist, out / "offset_mismatch", OFFSET_SEEDS, args.ngspice, args.jobs)
+        memory = converter.Memory.from_figures(front)
+        figures, report = simulate(array, front, hold_ff, vref, kelvin, args.instances, memory=memory)
+    except (BenchError, dac.ArrayError, spice.SimulationError, dac.cap_report.ReportError,
+            converter.MemoryFigureError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 2
 
-    report = {"corner": corner, **report, "figures": figures,
+    report = {"corner": corner, **report, "figures": figures, "offset_by_seed_lsb": offsets,
               "capacitance_ff": {"cs_with_c_tx": float(array.cs()), "hold": hold_ff}}
     (out / "model.json").write_text(json.dumps(report))
     print(f"model at {corner}: {args.instances} instances, seed {SEED}, curves in {out / 'model.json'}")
+    print(f"offset sigma over seeds {OFFSET_SEEDS.start} to {OFFSET_SEEDS.stop - 1} of the offset deck")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

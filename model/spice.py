@@ -1,9 +1,11 @@
 """ngspice runs of the project's decks at the corner that signoff gives."""
 
+import concurrent.futures
 import math
 import os
 import pathlib
 import re
+import statistics
 import subprocess
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -85,18 +87,89 @@ FRONT_END = {
     "comparator_noise_lsb": ("comp", "noise_lsb"),
     "comparator_offset_lsb": ("offset", "offset_lsb"),
     "sample_offset_lsb": ("sample_offset", "offset_lsb"),
+    "memory_shift_high_lsb": ("memory", "shift_high_lsb"),
+    "memory_shift_low_lsb": ("memory", "shift_low_lsb"),
+    "memory_overdrive_high_lsb": ("memory", "overdrive_high_lsb"),
+    "memory_overdrive_low_lsb": ("memory", "overdrive_low_lsb"),
 }
+MEMORY = tuple(name for name in FRONT_END if name.startswith("memory_"))
+DECKS = ROOT / "benches"
 
 
-def front_end(header, netlist, folder, ngspice="ngspice", wanted=tuple(FRONT_END)):
-    """Comparator noise and offset and the sampled input's offset, all in LSB at the converter input."""
+def front_end(header, netlist, folder, ngspice="ngspice", wanted=tuple(FRONT_END), decks=DECKS):
+    """Comparator noise, offset and memory and the sampled input's offset, all in LSB at the converter input.
+
+    Each deck runs once, however many of its figures are wanted.
+    """
     folder = pathlib.Path(folder)
-    found = {}
+    by_bench = {}
     for figure in wanted:
         bench, name = FRONT_END[figure]
-        text = bench_deck(ROOT / "benches" / f"{bench}.sp", header, netlist)
-        found[figure] = figures(run(bench, text, folder / bench, ngspice), [name], f"the {bench} deck")[name]
+        by_bench.setdefault(bench, []).append((figure, name))
+    found = {}
+    for bench, pairs in by_bench.items():
+        text = bench_deck(pathlib.Path(decks) / f"{bench}.sp", header, netlist)
+        values = figures(run(bench, text, folder / bench, ngspice), [name for _, name in pairs], f"the {bench} deck")
+        found.update({figure: values[name] for figure, name in pairs})
     return found
+
+
+# Sections of the kit's corner libraries that have a _mismatch twin, as
+# signoff loads them for a mismatch sample. The comparator needs the first three.
+MISMATCH_LIBRARIES = ("cornerMOSlv.lib", "cornerRES.lib", "cornerCAP.lib", "cornerMOShv.lib", "cornerHBT.lib")
+MISMATCH_NEEDED = MISMATCH_LIBRARIES[:3]
+
+
+def mismatch_header(text, seed):
+    """A corner's nominal header made into one fixed-seed mismatch sample, as signoff writes one."""
+    lines, rewritten, seeded = [], set(), False
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0].lower() == ".lib" and pathlib.PurePath(words[1]).name in MISMATCH_LIBRARIES:
+            library, section = pathlib.PurePath(words[1]).name, words[2]
+            if section.lower().endswith(("_mismatch", "_stat")):
+                raise SimulationError(f"the header loads {library} section {section}, which is no nominal section")
+            line = f"{words[0]} {words[1]} {section}_mismatch"
+            rewritten.add(library)
+        elif words and words[0].lower() in (".option", ".options") and any(
+                word.lower().startswith("seed=") for word in words[1:]):
+            line = " ".join([words[0]] + [f"seed={seed}" if word.lower().startswith("seed=") else word
+                                          for word in words[1:]])
+            seeded = True
+        lines.append(line)
+    missing = [library for library in MISMATCH_NEEDED if library not in rewritten]
+    if missing:
+        raise SimulationError(f"the header loads no section of {', '.join(missing)}, so it cannot draw mismatch")
+    if not seeded:
+        lines.append(f".option seed={seed}")
+    return "\n".join(lines) + "\n"
+
+
+def offset_sigma(header, netlist, folder, seeds, ngspice="ngspice", jobs=3, decks=DECKS):
+    """Sigma of the comparator offset deck over fixed mismatch seeds, and its figure at each seed."""
+    seeds = list(seeds)
+    if len(seeds) < 2:
+        raise SimulationError("a sigma needs at least two seeds")
+    if jobs < 1:
+        raise SimulationError("the offset runs need at least one at a time")
+    header = pathlib.Path(header)
+    if not header.is_file():
+        raise SimulationError(f"header {header}: no such file")
+    nominal = header.read_text()
+    bench, name = FRONT_END["comparator_offset_lsb"]
+    folder = pathlib.Path(folder)
+
+    def sample(seed):
+        place = folder / f"seed{seed:02d}"
+        place.mkdir(parents=True, exist_ok=True)
+        sample_header = place / "header.spice"
+        sample_header.write_text(mismatch_header(nominal, seed))
+        text = bench_deck(pathlib.Path(decks) / f"{bench}.sp", sample_header, netlist)
+        return figures(run(bench, text, place, ngspice), [name], f"the {bench} deck at seed {seed}")[name]
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        values = list(pool.map(sample, seeds))
+    return statistics.stdev(values), dict(zip(seeds, values))
 
 
 def capacitance(header, instance, folder, ngspice="ngspice"):

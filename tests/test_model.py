@@ -131,7 +131,8 @@ def test_sndr_of_an_ideal_quantizer():
     assert converter.sndr_db(codes) == pytest.approx(6.02 * 10 + 1.76 - 1, abs=0.3)
 
 
-FRONT = {"comparator_noise_lsb": 0.3, "comparator_offset_lsb": 0.1, "sample_offset_lsb": -0.2}
+FRONT = {"comparator_noise_lsb": 0.3, "comparator_offset_lsb": 0.1, "comparator_offset_sigma_lsb": 0.89,
+         "sample_offset_lsb": -0.2}
 
 
 def test_noise_stays_out_of_dnl():
@@ -215,3 +216,125 @@ def test_printed_figures_must_be_numbers():
 def test_hold_capacitor_of_dac_reset():
     text = (pathlib.Path(__file__).parent.parent / "ip" / "dac_reset.spice").read_text()
     assert bench.hold_capacitor(text) == "xch a b cap_cmim w=40u l=40u"
+
+
+# The comparator's memory
+
+def memory(high=0.6, low=-0.3, reach=200.0):
+    return converter.Memory(high, low, -reach, reach)
+
+
+def ideal_transitions(memory_lsb, offset_lsb=0.0):
+    levels = dac.ideal().dac_levels(VREF)[0]
+    return converter.transitions(levels, offset_lsb * LSB, memory_lsb.scaled(LSB)) / LSB
+
+
+def test_previous_trial_of_each_transition():
+    previous = converter.previous_trials()
+    assert {code: int(previous[code - 1]) for code in (1, 3, 64, 256, 384, 512, 768, 960, 1023)} == {
+        1: 2, 3: 2, 64: 128, 256: 512, 384: 256, 512: 0, 768: 512, 960: 896, 1023: 1022}
+
+
+def test_memory_shift_grows_with_the_residue_up_to_the_bench_overdrive():
+    rule = converter.Memory(0.6, -0.3, 200.0, -150.0)
+    assert rule.shift(-100.0) == pytest.approx(0.3)
+    assert rule.shift(-400.0) == pytest.approx(0.6)
+    assert rule.shift(75.0) == pytest.approx(-0.15)
+    assert rule.shift(300.0) == pytest.approx(-0.3)
+    assert rule.shift(0.0) == 0.0
+    assert rule.scaled(LSB).shift(-100.0 * LSB) == pytest.approx(0.3 * LSB)
+
+
+def test_transitions_with_memory_known_answer():
+    edges = ideal_transitions(memory(), offset_lsb=0.1)
+    # 512: first decision, no memory
+    assert edges[511] == pytest.approx(511.9, abs=1e-9)
+    # 256 after the trial at 512, residue beyond the overdrive
+    assert edges[255] == pytest.approx(256.5, abs=1e-9)
+    # 768 after the trial at 512 below it
+    assert edges[767] == pytest.approx(767.6, abs=1e-9)
+    # 384 after the trial at 256: T = 383.9 - 0.3 (T - 256) / 200
+    assert edges[383] == pytest.approx((383.9 + 0.0015 * 256) / 1.0015, abs=1e-9)
+    # 1 after the trial at 2, one LSB above the input: T = 0.9 + 0.6 (2 - T) / 200
+    assert edges[0] == pytest.approx((0.9 + 0.006) / 1.003, abs=1e-9)
+
+
+@pytest.mark.parametrize("high, low", [(0.5, 0.2), (0.2, 0.5), (-0.4, 0.3), (0.3, -0.4)])
+def test_memory_sign_moves_each_carry_its_own_way(high, low):
+    edges = ideal_transitions(memory(high, low))
+    assert edges[255] - 256 == pytest.approx(high, abs=1e-9)
+    assert edges[767] - 768 == pytest.approx(low, abs=1e-9)
+    assert edges[511] == pytest.approx(512, abs=1e-9)
+
+
+def test_memory_moves_the_decision_of_the_binary_search():
+    levels = dac.ideal().dac_levels(VREF)[0]
+    vin = np.array([256.3 * LSB])
+    no_offset = lambda bit: 0.0  # noqa: E731
+    assert converter.convert(vin, levels, no_offset)[0] == 256
+    assert converter.convert(vin, levels, no_offset, memory(0.6, 0.0).scaled(LSB))[0] == 255
+    assert converter.convert(vin, levels, no_offset, memory(0.0, 0.6).scaled(LSB))[0] == 256
+
+
+def test_binary_search_meets_the_transitions_with_memory():
+    array = dac.ideal()
+    levels = array.dac_levels(VREF, array.draw_mismatch(np.random.default_rng(3), 1, 0.02))[0]
+    offset = -0.2 * LSB
+    rule = memory(0.7, -0.45, 150.0).scaled(LSB)
+    edges = converter.transitions(levels, offset, rule)
+    for code in (1, 2, 64, 65, 255, 256, 383, 384, 511, 512, 513, 767, 768, 1023):
+        low, high = edges[code - 1] - 0.01 * LSB, edges[code - 1] + 0.01 * LSB
+        assert converter.convert(np.array([high]), levels, lambda bit: offset, rule)[0] == code
+        assert converter.convert(np.array([low]), levels, lambda bit: offset, rule)[0] == code - 1
+
+
+def test_memory_moves_the_bit8_carries_in_dnl():
+    levels = dac.ideal().dac_levels(VREF)[0]
+    dnl, _, missing = converter.linearity(levels, memory(-2.0, 0.0, 220.0).scaled(LSB))
+    # the 255 to 256 transition comes 2 LSB early, as on transistors at slow_hot
+    assert dnl[254] == pytest.approx(-2.0, abs=0.01)
+    # 127 to 128 and 639 to 640 follow a trial about 129 LSB above the input
+    assert dnl[126] == pytest.approx(-2.0 * 129.17 / 220, abs=0.01)
+    assert dnl[638] == pytest.approx(dnl[126], abs=1e-9)
+    assert missing == 3
+
+
+def test_zero_memory_leaves_every_figure_unchanged():
+    array = dac.ideal(cs_ff=80.0, cp_lsb_ff=10.0)
+    plain, plain_report = bench.simulate(array, FRONT, 2400.0, VREF, 398.15, instances=12)
+    still, still_report = bench.simulate(array, FRONT, 2400.0, VREF, 398.15, instances=12,
+                                         memory=converter.Memory(0.0, 0.0, -220.0, 220.0))
+    assert still.keys() == plain.keys()
+    for name, value in plain.items():
+        assert still[name] == pytest.approx(value, rel=1e-9, abs=1e-12), name
+    assert still_report["sndr_db"] == plain_report["sndr_db"]
+
+
+def test_memory_enters_the_model_figures():
+    array = dac.ideal()
+    plain, _ = bench.simulate(array, FRONT, 2400.0, VREF, 398.15, instances=8)
+    early, _ = bench.simulate(array, FRONT, 2400.0, VREF, 398.15, instances=8,
+                              memory=converter.Memory(-2.0, -0.6, -220.0, 220.0))
+    assert plain["missing_code_instances"] == 0
+    assert early["missing_code_instances"] == 8
+    assert early["dnl_systematic_lsb"] == pytest.approx(2.0, abs=0.02)
+    assert early["memory_shift_high_lsb"] == -2.0
+    assert early["sndr_median_db"] < plain["sndr_median_db"]
+
+
+@pytest.mark.parametrize("figures, message", [
+    ((float("nan"), 0.1, -220.0, 220.0), "no finite number"),
+    (("0.4", 0.1, -220.0, 220.0), "no finite number"),
+    ((0.4, 0.1, -220.0, -220.0), "opposite signs"),
+    ((0.4, 0.1, 0.0, 220.0), "opposite signs"),
+    ((150.0, 0.1, -220.0, 220.0), "not small"),
+])
+def test_garbled_memory_fails(figures, message):
+    with pytest.raises(converter.MemoryFigureError, match=message):
+        converter.Memory(*figures)
+
+
+def test_missing_memory_figure_fails():
+    figures = {"memory_shift_high_lsb": 0.4, "memory_shift_low_lsb": 0.1, "memory_overdrive_high_lsb": -220.0}
+    with pytest.raises(converter.MemoryFigureError, match="memory_overdrive_low_lsb"):
+        converter.Memory.from_figures(figures)
