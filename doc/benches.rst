@@ -5,9 +5,10 @@ Every testbench is a plain ngspice deck under ``benches/``. ``signoff run
 signoff/plasar.toml`` runs each at the corners of its rows, with three
 fixed-seed mismatch samples a corner where a row asks for them, and judges
 the figures that the deck or its script prints. The logic's own testbench runs
-in Icarus (``make logic-bench``). Three benches are commands rather than
-decks: ``model`` and ``agree`` (``doc/model.rst``), which run the project's
-decks themselves, and ``flow`` (``doc/flow.rst``).
+in Icarus (``make logic-bench``). Some benches are commands rather than
+decks: ``model``, ``agree``, ``agree_256``, ``agree_384`` and
+``carry_trace`` (``doc/model.rst``), which run the project's decks
+themselves, and ``flow`` (``doc/flow.rst``).
 
 ============= ========================================= =============================== ==========================
 deck          figures                                   rows                            corners
@@ -30,9 +31,13 @@ sample_offset sample_err_lsb, drift_lsb, offset_lsb     sample_offset           
 model         dnl_yield_pct, sndr_median_db, worst DNL  dnl_yield, sndr, sndr_stretch   slow_hot
               and INL, ENOB, error shares
 agree         model_lsb, transistor_lsb, carry_diff_lsb model_agree                     every corner
+agree_256     as agree, at 255 to 256                   carry_256                       slow_hot, slow_cold
+agree_384     as agree, at 383 to 384                   carry_384                       slow_hot, slow_cold
+carry_trace   every carry of bits 9 to 6, max           no row                          ``make carry-trace``,
+              difference                                                                every corner
 flow          setup_slack_ns, hold_slack_ns,            flow_setup, flow_hold,          none (own slow and fast
               route_violations                          flow_route                      Liberty corners)
-offset        offset_lsb                                no row                          dev runs, 30 seeds at typ
+offset        offset_lsb                                no row (model runs 12 seeds)    dev runs, 30 seeds at typ
 array_dnl     dnl_worst_lsb and every carry             array_dnl (dac_array)           typ, slow_cold, fast_hot
 caps          Cj, Cs, C_TX, Cp,MSB, Cp,LSB, C_L         bridge_trim (dac_array)         typ (printed at all three)
 layout_rules  violations                                layout_rules (dac_array)        none (geometry)
@@ -65,11 +70,29 @@ reset         every corner                                     3 to 4
 comp          every corner                                     1 to 2
 latch_speed   every corner                                     1 to 2
 agree         every corner, 10 points, three at once           222 to 260
-model         slow_hot                                         38
+model         slow_hot, before the offset sigma run            38
 flow          none                                             173 (2 threads)
 array_dnl     typ, slow_cold, fast_hot                         under 1
 caps          typ, slow_cold, fast_hot                         about 2
 layout_rules  none                                             about 2
+============= ================================================ ===================
+
+The benches added for the comparator's memory were timed in CPU seconds on a
+busy machine, with two ngspice runs at a time (``doc/model.rst``). The carry
+searches come from the carry trace's check, which runs the same search as
+agree_256 and agree_384. Those benches also read the array and run the
+offset, sample_offset and memory decks before they search (26.5 s of CPU at
+slow_hot up to the memory deck, in a run that stopped there because the deck
+is not written yet). With both at two corners and the longer model bench, a
+sign-off run gains about 1,100 s of CPU.
+
+============= ================================================ ===================
+bench         corner                                           CPU seconds
+============= ================================================ ===================
+model         slow_hot, with the offset sigma run              199
+agree_256     slow_hot, search points alone (11 points)        224
+agree_384     slow_hot, search points alone (9 points)         202
+carry_trace   every corner, 75 searches (estimate)             about 16,000
 ============= ================================================ ===================
 
 The conv runs are about 30 % longer than in the first cut, because the

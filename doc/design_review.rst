@@ -47,8 +47,10 @@ Findings and coverage
      - serious
      - VH as in R2: both comparator inputs float on capacitors charged at the
        same instant.
-     - ``conv`` with full-scale steps both ways (step_err_lsb). The transition
-       search at 767/768 after a large step is not built yet.
+     - ``conv`` with full-scale steps both ways (step_err_lsb). The 767 to
+       768 transition after the bit-9 trial is searched at every corner by
+       ``make carry-trace`` with the other carries of bits 9 to 6, which has
+       not run on every corner yet.
    * - R4
      - Coupling from VTOP to VX adds to Cs and moves every 16-code carry.
      - blocker

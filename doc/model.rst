@@ -47,37 +47,100 @@ um2), so a 7 um unit has a sigma of 0.143 %. A bank's deviation is the sum of
 its own units' draws.
 
 The comparator's input-referred offset is the offset deck's nominal figure
-plus a draw with the 0.89 LSB sigma of its 30-seed run at typ. The held input
-is VIN plus the sample_offset deck's figure. Both move every transition alike,
-so they leave DNL and INL unchanged and move SNDR by a few hundredths of a dB
-at most, through the codes that the sine reaches at its peaks.
+plus a draw with the sigma of a short mismatch run of the same deck at the
+bench's own corner (seeds 1 to 12, below). The held input is VIN plus the
+sample_offset deck's figure. Both move every transition alike, so they leave
+DNL and INL unchanged and move SNDR by a few hundredths of a dB at most,
+through the codes that the sine reaches at its peaks.
 
 A decision keeps its trial bit when the held input is at least the trial
 code's DAC level less the comparator offset, which is where CMP stays low.
 The search runs from bit 9 down as ``rtl/sar_ctrl.sv`` does.
 
+Memory of the trial before
+--------------------------
+
+On transistors the comparator can remember the trial before (review finding
+M2). The memory bench (``benches/memory.sp``) makes a trial far above the held
+input and one far below, each followed by a decision near zero, and prints
+the shift of that decision's threshold in LSB at the converter input
+(``shift_high_lsb``, ``shift_low_lsb``) and the signed overdrive of each
+trial (``overdrive_high_lsb``, ``overdrive_low_lsb``). A shift is positive
+when the converter needs a higher input to keep the trial bit.
+
+The model carries it as an offset on every decision but the first. With r the
+residue of the trial before (the held input less that trial's DAC level),
+the decision keeps its trial bit when
+
+.. code-block:: text
+
+   VIN + Vs  >=  D(trial) - Voff + s(r)
+
+   s(r) = s_high * min(1, |r| / |o_high|)    for r < 0 (trial above the input)
+   s(r) = s_low  * min(1, |r| / |o_low|)     for r > 0 (trial below the input)
+
+where Vs is the sample offset, Voff the comparator offset, and s and o the
+bench's shifts and overdrives. The shift grows with the
+residue up to the bench's overdrive and stays there beyond it, because the
+preamp's outputs are clamped by then. The bit-9 decision follows the reset
+and has no memory, so the mid-scale carry never sees it. A figure that is
+missing or no number, overdrives that are zero or of one sign, or a shift of
+half its overdrive or more stop the bench.
+
+As an example, take s_high = -2 LSB at o_high = -220 LSB. The 255 to 256
+transition is set by bit 8 after the bit-9 trial at 512, about 256 LSB above
+the input, so it moves the full 2 LSB down, below the 254 to 255 transition.
+The converter then skips codes 254 and 255, and the instance fails the yield
+because code 255 has a negative width. The 127 to 128 transition follows the
+bit-8 trial at 256, about 129 LSB above, and moves 2 x 129/220 = 1.17 LSB
+down.
+
 Linearity and SNDR
 ------------------
 
-Each code is the trial code of exactly one decision (its lowest set bit), so
-the noise-free transition from code c - 1 to c is D(c) less the offset. DNL,
-INL and missing codes come from these levels alone, with an endpoint fit over
-codes 1 to 1023 (review finding L1). A noisy ramp scatters DNL by about
-0.2 LSB at slow_hot and would fail the yield row in about one run in five.
+Each code is the trial code of exactly one decision (its lowest set bit b),
+so the noise-free transition from code c - 1 to c is D(c) less the offset,
+plus the memory's shift. The decision before is bit b + 1, whose trial p
+holds c's bits above b + 1 with bit b + 1 set (512 before 256 and 768, 256
+before 384), so its residue is T(c) - D(p). The transition appears on both
+sides of its own equation, and a few fixed-point steps solve it, since the
+memory's slope is small. DNL, INL and missing codes come from these levels
+alone, with an endpoint fit over codes 1 to 1023 (review finding L1). A noisy
+ramp scatters DNL by about 0.2 LSB at slow_hot and would fail the yield row in
+about one run in five.
 
 SNDR comes from a coherent sine of 4096 samples at -1 dBFS (1999 cycles, about
 488 kHz at 1 MS/s). Each sample adds the kT/C noise of VTOP, frozen at RST
 falling (kT times the VTOP entry of K_FF^-1), and of CH. Each decision adds
 the comp deck's .noise estimate of the comparator, both referred to the input
-through G_in. ENOB is quoted from the median SNDR, referred to a full-scale
-input.
+through G_in. The memory enters each decision of the sine from the residue
+that the instance actually had at the decision before. ENOB is quoted from
+the median SNDR, referred to a full-scale input.
 
 The bench runs the capacitance report, a one-device AC deck for CH, and the
-comp, offset and sample_offset decks through ``$SIGNOFF_HEADER`` and
-``$SIGNOFF_NETLIST``, then 500 instances with a fixed seed. It takes about
-40 s of one core. It writes ``model.json`` with the curves of the median and
-the worst instance and the median instance's spectrum for the datasheet, and
-exits non-zero when any simulation fails.
+comp, offset, sample_offset and memory decks through ``$SIGNOFF_HEADER`` and
+``$SIGNOFF_NETLIST``, then 500 instances with a fixed seed. It fails while
+``benches/memory.sp`` is missing.
+
+For the offset sigma it runs the offset deck once more for each of the fixed
+seeds 1 to 12, three at a time, and takes their sample standard deviation. A
+run gets the corner's header with each of the kit's corner libraries
+(cornerMOSlv, cornerMOShv, cornerRES, cornerCAP, cornerHBT) switched to its
+``_mismatch`` section and ``.option seed=K``, which is how signoff writes
+sample K. At slow_hot the figures of seeds 1 and 2 equal those of
+``signoff sim signoff/plasar.toml offset --corner slow_hot --samples 2``
+(0.2261 and -0.0483 LSB). The offset deck is called like any other, so a
+shorter search or dac_reset in the deck need no change here. Twelve seeds
+give the sigma within about 20 %, which is enough, since the offset moves
+every transition alike.
+
+The bench took 199 s of CPU at slow_hot (run directly on the header and
+cells of a ``signoff sim`` model run, two offset runs at a time, on a copy
+of the clone with a stand-in memory deck that prints no memory), of which the
+twelve offset runs took about 150 s. It writes ``model.json`` with the
+curves of the median and the worst instance, the median instance's spectrum
+for the datasheet and the offset of each seed, and exits non-zero when any
+simulation fails.
 
 Results
 -------
@@ -103,15 +166,21 @@ kT/C on VTOP, on CH                  0.037, 0.054 LSB
 
 Shares of the error variance in the median instance:
 
-=========================== =======
-error                       share
-=========================== =======
-quantization                66.7 %
-comparator noise            26.6 %
+================================ =======
+error                            share
+================================ =======
+quantization                     66.7 %
+comparator noise                 26.6 %
 linearity (mismatch, parasitics) 3.3 %
-kT/C on CH                  2.3 %
-kT/C on VTOP                1.1 %
-=========================== =======
+kT/C on CH                       2.3 %
+kT/C on VTOP                     1.1 %
+================================ =======
+
+Those figures predate the memory and the offset run. The bench run above
+(199 s of CPU, extracted array, no memory) put the offset sigma at slow_hot
+at 0.530 LSB over seeds 1 to 12, in place of the 0.89 LSB of the 30-seed run
+at typ. Its DNL, INL, yield and systematic figures are those of the table,
+and the median and lowest SNDR are 59.23 and 58.66 dB.
 
 The plan's budget gave the comparator 0.15 LSB and a median SNDR of 59.4 dB.
 The comparator came in at 0.182 LSB, and the smaller mismatch term of the
@@ -130,16 +199,52 @@ offset deck carries the reset pedestal and the input kick, and the offset
 deck the comparator's systematic offset, so both parts of the offset traced
 in the corners work are in the prediction.
 
+Bit 9 is decided right after the reset, so the 511 to 512 carry cannot show
+the comparator's memory. Two more benches run the same command on the carries
+of bits 8 and 7, where it shows first:
+
+============ ========================== ============ =================== ===========
+bench        transition                 row          corners             limit
+============ ========================== ============ =================== ===========
+agree        511 to 512                 model_agree  every corner        0.3 LSB
+agree_256    255 to 256, after a trial  carry_256    slow_hot, slow_cold 0.15 LSB
+             about 256 LSB above
+agree_384    383 to 384, after a trial  carry_384    slow_hot, slow_cold 0.15 LSB
+             about 128 LSB below
+============ ========================== ============ =================== ===========
+
+The bit-8 carries already carry 0.127 LSB of mismatch sigma (review finding
+N2), so the carry rows allow half of model_agree's limit. For these two the
+prediction also holds the memory deck's figures at the corner.
+
 ``benches/agree_search.py`` then finds the same transition on transistors:
 ``plasar_core`` with the extracted array and the logic through d_cosim, a DC
 input through the 1 kohm source, and two conversions after reset with the
-second one judged. For code 512 the decision is read from B9's bottom plate
-15 ns after the rising edge of cycle 4 of the second conversion, and the run
-stops there (review finding L3). The search brackets 0.5 LSB either side of
-the model's value and runs three points a round, evenly spaced, until the
-bracket is at most 0.03 LSB wide. That takes 10 points in four rounds. A
-bracket whose ends read on the same side, or decisions that do not rise with
-the input, fail the bench.
+second one judged. The judged conversion stops once the decision that sets
+the transition is made (review finding L3). That is the code's lowest set
+bit b, which is kept or cleared at the rising edge of cycle 13 - b. Bits 9
+down to b are read from their bottom plates 15 ns after that edge, and the
+point reads at or above the code when they give code >> b or more, so a
+higher bit that went the other way is still read correctly.
+
+==== ============== =========================
+code deciding bit   end of a point (ns)
+==== ============== =========================
+512  9              1592.5
+256  8              1655.0
+384  7              1717.5
+64   6              1780.0
+odd  0              2222.5, DOUT after EOC
+==== ============== =========================
+
+An odd code is set by the last decision, so its point runs the whole second
+conversion and reads DOUT. The search brackets 0.5 LSB either side of the
+model's value and runs three points a round, evenly spaced, until the bracket
+is at most 0.03 LSB wide. That takes 10 points in four rounds. When both
+ends of the bracket read on one side, the bracket steps one width toward the
+transition, one point a step, at most four times, so a transition up to
+4.5 LSB from the model's still gets a figure. A falling bracket, or
+decisions that do not rise with the input, fail the bench.
 
 From the agree bench in the clean-clone CI run of commit f76cb75, on the
 extracted array, with the other blocks on the schematic. The CPU column counts
@@ -167,6 +272,42 @@ at 65.197 LSB and the transistors at 65.374 LSB, a shift of 0.177 LSB against
 bit 9 is decided, at the sample or in the first decision, and it does not
 grow by more than 0.02 LSB over the ten decisions. That search took 462 s of
 CPU, because each point converts twice in full.
+
+Carry trace
+-----------
+
+``make carry-trace`` (outside CI) runs the ``carry_trace`` bench
+(``model/carry_trace.py``) with ``signoff sim`` at each of the five corners.
+At one corner it reads the extraction, the front end and the memory once,
+then searches every carry of bits 9 to 6 as the agree bench does (512; 256,
+768; 128, 384, 640, 896; 64, 192, ..., 960), three points at a time. A
+search that fails keeps its row with the reason, and the others still run.
+Each corner writes ``carry_trace.csv``, and the target then joins them into
+``build/carry_trace/carry_trace.csv`` (corner, code, model, transistor,
+difference, points, CPU) and prints it. The 767 to 768 search of review case
+R3 is one of its rows.
+
+The trace was checked on 256 and 384 at slow_hot, on the present circuits
+with the extracted array (run directly on a ``signoff sim`` run folder's
+header and cells, two points at a time). The memory deck was not written
+yet, so a stand-in deck that prints no memory was used, and the model
+figures below hold no memory.
+
+========= ========== ========== ========== ========== ====== ========
+corner    transition model      transistor difference points CPU (s)
+========= ========== ========== ========== ========== ====== ========
+slow_hot  255 to 256 255.958    253.912    -2.046     11     224
+slow_hot  383 to 384 383.958    383.467    -0.491     9      202
+========= ========== ========== ========== ========== ====== ========
+
+Both carries come early on transistors, as review finding M2 found, and the
+difference is the memory that the model still lacks. The 255 to 256 search
+stepped its bracket out twice. A point took 20 s of CPU at 256 and 22 s at
+384. Scaled by the length of each point, a corner's 15 searches at 10 points
+come to about 3200 s of CPU, so the whole trace takes about 16,000 s (4.4
+hours) of CPU, plus one point for each LSB that a carry lies beyond the
+bracket, and about 1.5 hours of wall time at three points at a time on an
+otherwise idle machine.
 
 Planted fault
 -------------

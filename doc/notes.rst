@@ -387,3 +387,27 @@ only a warning). The rppd load resistors of the preamp print a note that
 V(i1,c) is above the model's vmax in every comparator testbench. The search
 now lets exactly that note pass and still fails every other warning, and its
 tests hold both cases.
+
+Carries of bits 8 and 7 early at slow_hot
+-----------------------------------------
+
+The carry trace's check at slow_hot, on the present circuits with the
+extracted array, found the 255 to 256 transition at 253.912 LSB on
+transistors against 255.958 LSB in the model, and 383 to 384 at 383.467
+against 383.958 LSB (``doc/model.rst``). Codes 254 and 255 are therefore
+missing at the corner of the DNL row, as review finding M2 found. The cause is
+the comparator's memory of the trial before, which the model then lacked
+(no memory deck yet). The fix is in two parts. The memory is being removed
+from the comparator, and whatever remains enters the model from
+``benches/memory.sp`` at its corner. The rows carry_256 and carry_384
+(0.15 LSB) fail until both are in.
+
+Offset sigma at the model's corner
+----------------------------------
+
+The model's offset sigma was a typed-in 0.89 LSB from 30 seeds at typ. The
+model bench now runs the offset deck over seeds 1 to 12 at its own corner,
+and at slow_hot (extracted array, schematic comparator) that gave 0.530 LSB.
+The figure moves no DNL or INL figure and moved the median SNDR by under
+0.01 dB.
+
