@@ -74,7 +74,7 @@ def main(argv=None):
         search.mkdir(parents=True, exist_ok=True)
         (search / ".spiceinit").write_text(spice.spiceinit())
         transistors = agree_search.Converter(header, netlist, search, args.code, args.ngspice,
-                                               search / ".spiceinit")
+                                             search / ".spiceinit")
         found, points = agree_search.search(header, netlist, search, args.code, model,
                                             resolution_lsb=args.resolution, simulate=transistors,
                                             jobs=args.jobs, widen=args.widen)

@@ -9,8 +9,8 @@ SAMPLES = 4096
 SIGNAL_CYCLES = 1999
 AMPLITUDE_DBFS = -1.0
 
-# The transitions with memory are solved by iteration; the slope of the
-# memory is below one half, so this many steps leave no visible error.
+# The transitions with memory are solved by iteration. The memory's slope is
+# below one half, so this many steps leave no visible error.
 MEMORY_ITERATIONS = 60
 
 
@@ -42,11 +42,11 @@ class Memory:
                 raise MemoryFigureError(f"memory figure {name} is {value!r}, no finite number")
         if overdrive_high * overdrive_low >= 0:
             raise MemoryFigureError(f"the memory bench's overdrives {overdrive_high:g} and {overdrive_low:g} "
-                              f"must be nonzero and of opposite signs")
+                                    f"must be nonzero and of opposite signs")
         for side in ("high", "low"):
             if abs(values[f"shift_{side}"]) >= abs(values[f"overdrive_{side}"]) / 2:
                 raise MemoryFigureError(f"the memory shift {values[f'shift_{side}']:g} is not small against its "
-                                  f"overdrive {values[f'overdrive_{side}']:g}")
+                                        f"overdrive {values[f'overdrive_{side}']:g}")
         self.shift_high, self.shift_low = float(shift_high), float(shift_low)
         self.overdrive_high, self.overdrive_low = float(overdrive_high), float(overdrive_low)
 
