@@ -59,6 +59,8 @@ def test_each_deck_runs_once(tmp_path, monkeypatch):
 
 
 # Mismatch samples from the corner's nominal header
+# header_slow_hot.spice is signoff's header of a command bench at slow_hot,
+# copied from the run folder of the model bench.
 
 def test_nominal_header_becomes_a_mismatch_sample():
     sample = spice.mismatch_header((CASES / "header_slow_hot.spice").read_text(), 7).splitlines()
