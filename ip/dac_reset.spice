@@ -57,8 +57,8 @@ XMNRX MIDX RSTB VCM VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=
 * at RST falling and offsets the input kick that the 1 kohm source leaves on
 * the held input. That centres both the pedestal and the sampled input's
 * systematic offset at every corner (see doc/notes).
-XMH VH GATE VCM VSS sg13_lv_nmos w=2.0u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XCH VH VSS cap_cmim w=40u l=40u
+XMH VH GATE VCM VSS sg13_lv_nmos w=3.8u l=0.13u as=1.292p ad=1.292p ps=8.28u pd=8.28u
+XCH VH VSS cap_cmim w=57.7u l=57.7u
 
 * estimated wire loads
 XCW_GATE GATE VSS cparasitic c=8f
