@@ -159,7 +159,7 @@ SMP             sg13g2_buf_2   one bootstrap core
 CLKC            sg13g2_buf_2   StrongARM clock, a few um of gate
 PG9, NG9        sg13g2_buf_4   B9 driver, up to about 10 um
 PG8, NG8        sg13g2_buf_2   B8 driver, about 5 um
-other PG, NG    sg13g2_buf_1   2.5 um and less
+other PG, NG    sg13g2_buf_1   2.7 um and less
 DOUT, EOC       sg13g2_buf_1   outside pins
 =============== ============== ==================================================
 

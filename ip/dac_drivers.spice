@@ -18,16 +18,21 @@
 XP9 B9 PG9 VREFP VDD sg13_lv_pmos w=10.8u l=0.13u ng=2 as=3.672p ad=1.836p ps=22.96u pd=11.48u
 XN9 B9 NG9 VREFN VSS sg13_lv_nmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u
 
+* B8, B7 and B6 have B9's PMOS ratio too. At the usual ratio the rising
+* plate of a bit-8 or bit-7 trial lagged the falling one, VTOP swung about
+* 200 LSB the wrong way, and at slow_hot it was still 0.19 LSB off when the
+* comparator decided (see doc/notes).
+
 * B8, 16 Co
-XP8 B8 PG8 VREFP VDD sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u
+XP8 B8 PG8 VREFP VDD sg13_lv_pmos w=5.4u l=0.13u as=1.836p ad=1.836p ps=11.48u pd=11.48u
 XN8 B8 NG8 VREFN VSS sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
 
 * B7, 8 Co
-XP7 B7 PG7 VREFP VDD sg13_lv_pmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
+XP7 B7 PG7 VREFP VDD sg13_lv_pmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u
 XN7 B7 NG7 VREFN VSS sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
 
 * B6, 4 Co
-XP6 B6 PG6 VREFP VDD sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XP6 B6 PG6 VREFP VDD sg13_lv_pmos w=1.35u l=0.13u as=0.459p ad=0.459p ps=3.38u pd=3.38u
 XN6 B6 NG6 VREFN VSS sg13_lv_nmos w=0.22u l=0.13u as=0.0748p ad=0.0748p ps=1.12u pd=1.12u
 
 * B5, B4 and BX, 2 Co and 1 Co at the unit driver

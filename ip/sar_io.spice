@@ -43,7 +43,7 @@ XBCLKC CLKC clkc_a VDD VSS sg13g2_buf_2 $ StrongARM clock, a few um
 XBPG10 PG10 pg10_a VDD VSS sg13g2_buf_1
 XBPG9 PG9 pg9_a VDD VSS sg13g2_buf_4 $ B9 driver, about 10 um
 XBPG8 PG8 pg8_a VDD VSS sg13g2_buf_2 $ B8 driver, about 5 um
-XBPG7 PG7 pg7_a VDD VSS sg13g2_buf_1 $ 2.5 um and less from here
+XBPG7 PG7 pg7_a VDD VSS sg13g2_buf_1 $ 2.7 um and less from here
 XBPG6 PG6 pg6_a VDD VSS sg13g2_buf_1
 XBPG5 PG5 pg5_a VDD VSS sg13g2_buf_1
 XBPG4 PG4 pg4_a VDD VSS sg13g2_buf_1

@@ -45,7 +45,7 @@ comparator inputs alike.
 | `ip/bootswitch.spice` | bootstrap core and seven NMOS legs |
 | `ip/dac_reset.spice` | VTOP, VX and VH switches with their gate booster, hold capacitor CH |
 | `ip/preamp.spice` | PMOS pair with rppd loads |
-| `ip/latch.spice` | StrongARM latch, SR latch and output buffer |
+| `ip/latch.spice` | StrongARM latch, SR latch, output buffer and the preamp's output equaliser |
 | `ip/sar_io.spice` | d_cosim instance of the logic, bridges and kit buffer cells |
 | `ip/plasar_core.spice` | the converter |
 | `rtl/sar_ctrl.sv` | conversion control |
