@@ -27,6 +27,10 @@ logic         failures and unknown outputs              logic_bench             
 boot_stress   device voltages, leg resistance,          boot_stress                     fast_cold
               stress_margin_v
 sample_offset sample_err_lsb, drift_lsb, offset_lsb     sample_offset                   every corner
+memory        shift_high_lsb, shift_low_lsb,            memory                          every corner
+              overdrive_high_lsb, overdrive_low_lsb,
+              memory_lsb, offset_high_lsb,
+              offset_low_lsb
 model         dnl_yield_pct, sndr_median_db, worst DNL  dnl_yield, sndr, sndr_stretch   slow_hot
               and INL, ENOB, error shares
 agree         model_lsb, transistor_lsb, carry_diff_lsb model_agree                     every corner
@@ -59,6 +63,7 @@ conv          fast_cold, three samples                         229 to 244
 boot_stress   fast_cold                                        138
 track         slow_cold, fast_hot                              98, 92
 sample_offset every corner                                     13 to 14
+memory        every corner                                     130 to 180
 leak          fast_hot                                         14
 settle        slow_cold                                        5
 reset         every corner                                     3 to 4
@@ -71,6 +76,9 @@ array_dnl     typ, slow_cold, fast_hot                         under 1
 caps          typ, slow_cold, fast_hot                         about 2
 layout_rules  none                                             about 2
 ============= ================================================ ===================
+
+The memory figure is the CPU time of ``signoff sim`` runs at each corner,
+eight transient runs of four front ends and comparators each.
 
 The conv runs are about 30 % longer than in the first cut, because the
 extracted array carries every wiring capacitance as its own element. The

@@ -54,6 +54,20 @@ integration window and lowers the latch's share of the noise. OB rises when
 the latch INP is above INN and sets the SR latch, so CMP follows the preamp's
 INP.
 
+The latch also holds the preamp's equaliser. An NMOS switch of 1/0.13 um
+(XMEQ) shorts the latch inputs, that is the preamp outputs, from CLKC falling
+until CLKB, delayed by an rppd resistor of about 100 kohm and a 145 fF
+cap_cmim, crosses an inverter's threshold. A NOR of CLKC and the delayed
+clock drives the switch, so it is on for 9.3 ns (fast_cold) to 12.5 ns
+(slow_cold) in a dev copy of the latch_speed deck, and always off while CLKC
+is high. Each new trial moves the DAC in the first half of the cycle and
+drives the preamp into its clamp, from which it recovers with a time
+constant of about 5.5 ns. Shorted, it instead
+starts from its balance once the DAC has settled and has at least 18 ns to
+build the residue up before the latch decides. At the operating point (CLKC
+low) the delayed clock is high and the switch is off, so the noise estimate
+sees the preamp as before.
+
 The tail is weak on purpose (1/0.5 um). With a 4/0.13 um tail the turn-on charge
 of the latch pair kicked the 50 kohm preamp outputs by a few mV differentially,
 and a -0.42 mV decision at fast_hot came out wrong. The same kick is common mode
@@ -94,19 +108,22 @@ the figure at 10 GHz, which is 3 to 4 % above the one at 1 GHz.
 Results
 -------
 
-The first table comes from the ``comp`` bench in the sign-off run
-(``signoff run signoff/plasar.toml``) on the schematic.
+Both tables come from ``signoff sim`` runs of the ``comp`` and
+``latch_speed`` decks on the schematic comparator with the equaliser. Before
+it, the same runs gave 0.223 LSB of noise and a decision time of 17.64 ns at
+the worst corners (fast_hot and slow_hot), so the switch's small load lowered
+the noise a little and the decision takes 0.2 to 0.3 ns longer.
 
 ============ ========= ========== ====== ======== ======== ======== ============ ==========
 corner       gain A    I preamp   tail   cratio   preamp   latch    noise_lsb    noise_lsb
              (>= 8)    uA (<= 30) mV     (1)      LSB      LSB      1 GHz        10 GHz
                                   (>=80)                                         (<= 0.25)
 ============ ========= ========== ====== ======== ======== ======== ============ ==========
-typ          11.79     29.02      293    1.30     0.136    0.059    0.143        0.148
-slow_hot     9.75      28.87      179    1.23     0.167    0.075    0.177        0.183
-slow_cold    15.47     28.03      106    1.32     0.103    0.033    0.105        0.108
-fast_hot     8.21      29.61      516    1.27     0.191    0.111    0.213        0.221
-fast_cold    13.35     29.39      437    1.37     0.116    0.052    0.123        0.127
+typ          11.79     29.02      293    1.31     0.134    0.057    0.141        0.146
+slow_hot     9.75      28.87      179    1.25     0.165    0.074    0.175        0.181
+slow_cold    15.47     28.03      106    1.34     0.102    0.032    0.104        0.107
+fast_hot     8.08      29.61      516    1.28     0.191    0.109    0.212        0.220
+fast_cold    13.35     29.39      437    1.39     0.115    0.050    0.121        0.126
 ============ ========= ========== ====== ======== ======== ======== ============ ==========
 
 The tail column is the tail transistor's VSD minus its saturation voltage,
@@ -118,14 +135,14 @@ result (review finding R8).
 corner      t_decide +   t_decide -   wrong
             ns (<= 20)   ns
 =========== ============ ============ ========
-typ         7.87         7.65         0
-slow_hot    17.61        17.22        0
-slow_cold   16.34        15.80        0
-fast_hot    6.00         6.00         0
-fast_cold   4.27         4.21         0
+typ         8.12         7.88         0
+slow_hot    17.96        17.59        0
+slow_cold   16.68        16.14        0
+fast_hot    6.28         6.15         0
+fast_cold   4.50         4.37         0
 =========== ============ ============ ========
 
-Deck ``benches/latch_speed.sp`` made this table in the sign-off run with INP - INN = +0.42 mV, then
+The latch_speed deck applies INP - INN = +0.42 mV, then
 -0.42 mV around 0.45 V, and the time runs from CLKC at VDD/2 to CMP at VDD/2.
 
 Offset
@@ -147,6 +164,62 @@ pair is therefore the larger part, because its 0.39 mV reaches the converter
 input multiplied by cratio. The seven attempts on this budget are recorded in
 ``doc/notes.rst``.
 
+Memory
+------
+
+A decision must not remember the trial before it (review finding M2).
+``benches/memory.sp`` holds four copies of the converter's front end, each
+with its own supplies: the extracted array, dac_reset, the bootswitch,
+dac_drivers behind kit buffers, and the preamp and latch joined as in
+plasar_core. Each copy samples a DC input through the bootswitch with the
+cycle map's timing, drives a first trial code at cycle 3 and a second at
+cycle 4, and CMP is read at the end of cycle 4. A binary search of 8 steps on
+each input over 4 LSB either side of the second code finds the threshold of
+the second decision to 1/32 LSB.
+
+====== ============ ============= ===================================================
+copy   first code   second code   first trial
+====== ============ ============= ===================================================
+hl     512          256           VTOP far above VH, as before the 255 to 256 carry
+hs     260          256           4 LSB above
+ll     548          772           VTOP far below VH
+ls     768          772           4 LSB below
+====== ============ ============= ===================================================
+
+The small trials differ from their second code in B2 alone, so they move no
+large plate. The two large trials are of unequal size, so that a swapped case
+or sign shows in the figures. ``shift_high_lsb`` and ``shift_low_lsb`` are the
+threshold after the large trial less the one after the small trial, positive
+when the converter needs a higher input to keep the bit, and ``memory_lsb``,
+the larger of the two in magnitude, is held to 0.1 LSB at every corner by the
+row ``memory``. ``overdrive_high_lsb`` and ``overdrive_low_lsb`` are the first
+code less the threshold. Because the threshold is found on the real VH and
+the real array, a shift holds the comparator's memory and whatever VTOP - VH
+has left to settle, together. ``offset_high_lsb`` and ``offset_low_lsb`` are
+the small-trial thresholds less their code, which hold the sampled input's
+offset and the comparator's own.
+
+The table comes from ``signoff sim`` runs of the deck on the extracted array
+without mismatch, after the driver change and the equaliser described in
+``doc/notes.rst``.
+
+=========== ============ ============ =========== ============= ==============
+corner      shift_high   shift_low    memory      offset_high   offset_low
+            LSB          LSB          LSB (0.1)   LSB           LSB
+=========== ============ ============ =========== ============= ==============
+typ         0            0            0           0.078         0.109
+slow_hot    0.031        -0.031       0.031       -0.047        0.047
+slow_cold   0.031        0.031        0.031       -0.109        -0.047
+fast_hot    0            0.031        0.031       0.391         0.422
+fast_cold   0            0            0           0.266         0.297
+=========== ============ ============ =========== ============= ==============
+
+The overdrives were +255.6 to +256.1 LSB and -224.0 to -224.5 LSB. At the
+resolution of the search the memory is one step at most. Before the change the
+same deck gave a memory of 0.59 LSB at typ, 2.09 at slow_hot, 2.00 at
+slow_cold, 0.125 at fast_hot and 0.094 at fast_cold, every shift negative
+(``signoff sim`` on the previous commit).
+
 Open points
 -----------
 
@@ -155,3 +228,8 @@ Open points
   the settle row (``doc/notes.rst``). A larger CH (near the 5.3 pF of VTOP) would lower cratio
   and help both offset and noise. CH belongs to dac_reset.
 - The noise and offset decks use a cap_cmim for CH, as dac_reset does.
+- The bit-9 decision follows the sampling phase, not a CLKC falling edge, so
+  the equaliser does not act before it. In the memory deck's traces the
+  floating MSB plates left VTOP about 30 LSB below VH just before cycle 3, with
+  the preamp output 0.22 V off, and no row measures what the bit-9 decision
+  keeps of that.

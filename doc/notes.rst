@@ -387,3 +387,106 @@ only a warning). The rppd load resistors of the preamp print a note that
 V(i1,c) is above the model's vmax in every comparator testbench. The search
 now lets exactly that note pass and still fails every other warning, and its
 tests hold both cases.
+
+The comparator's memory
+-----------------------
+
+Review finding M2 found that the bit-8 decision remembers the bit-9 trial
+before it. The ``memory`` deck (``doc/comparator.rst``) measures this as the
+shift of the decision threshold at the converter input after a trial of
++256 LSB (code 512, then 256) and of -224 LSB (548, then 772), each against
+the same decision after a 4 LSB trial, on the extracted array without
+mismatch. The row allows 0.1 LSB. Attempts 2 to 4 ran in dev copies of the
+deck with ngspice on signoff's corner netlists, attempts 1 and 5 with
+``signoff sim`` (attempt 1 on the previous commit with this deck).
+
+======= ============================================================ ========================== =========
+attempt what was tried                                               memory_lsb                 status
+======= ============================================================ ========================== =========
+1       the comparator and drivers as they were                      2.09 (slow_hot),           missed
+                                                                     2.00 (slow_cold),
+                                                                     0.59 (typ)
+2       an equaliser across the preamp outputs for the first 12 ns   1.81 (slow_hot)            missed
+        after CLKC falls
+3       B8's driver PMOS at 5.4 um, three times its ratio            0.156 (slow_hot)           missed
+4       2 and 3 together                                             0.031 (slow_hot), bit-7    missed
+                                                                     case 0.94 (slow_hot)
+5       4 with the B7 and B6 PMOS at 2.7 and 1.35 um                 0.031 (slow_hot,           met
+                                                                     slow_cold, fast_hot),
+                                                                     0 (typ, fast_cold)
+======= ============================================================ ========================== =========
+
+In attempt 1 the shift was -2.09 LSB after the high trial and -0.75 LSB after
+the low one at slow_hot (-2.00 and -0.59 LSB at slow_cold), and the memory
+was 0.125 LSB at fast_hot and 0.094 LSB at fast_cold. Both shifts move the
+carries early, as the review saw at 255 to 256 and 767 to 768.
+
+We traced the step from 512 to 256 at slow_hot and slow_cold with the input at
+256 LSB, against a copy that drove 256 from cycle 3 on (a dev copy of the deck
+that saves VTOP, VH, the preamp's outputs and its tail). Two causes add up,
+and VH shows the second.
+
+The DAC settled late. B9 falls through its NMOS while B8 rises through a
+1.8 um PMOS, which has a third of B9's width per farad. VTOP swung to 202 LSB
+below VH 5 ns after the edge, was 4.6 LSB below it at 20 ns and 0.3 LSB at
+25 ns. With 150 fF in place of each preamp input, VTOP - VH was still
+0.185 LSB short of its final value when CLKC rose at slow_hot. The small trial
+from 764 to 768, which crosses a major carry, carried 1.36 LSB of the same
+settling, which is why each small trial of the deck differs from its second
+code in B2 alone.
+
+The preamp recovered late. The swing drove it into its clamp (OUTP at 0.26 V,
+OUTN at 0.65 V), and from there its outputs return with a time constant of
+about 5.5 ns, the 50 kohm loads on about 100 fF. When CLKC rose, the output
+difference was still 26 mV (slow_hot) and 45 mV (slow_cold) below the held
+copy's, which is 3.1 and 3.3 LSB at the input, while the residue stood at
++0.16 and +0.34 LSB. The latch integrates for about 7 ns at the slow corners
+while the outputs go on recovering, so the threshold moved by about 2 LSB. The load
+cannot get much faster. The preamp's input noise goes as 1/(A C_L), and its
+current is at the 30 uA budget, so a shorter time constant costs the noise
+row.
+
+VH moved with the preamp. The tail fell by 139 mV with VTOP and took VH down
+by 11.7 mV through M2's gate capacitance (the pair's n-well is on the tail),
+and M2's gate-drain capacitance ties VH to OUTP. VH keeps its charge, so it
+returns when the tail and the outputs do. At CLKC rising it was still 0.24 mV
+(slow_hot) and 0.46 mV (slow_cold) low, which is the preamp's lag seen on VH
+rather than a memory of its own. The latch's kick at CLKC rising moved
+VTOP - VH by about -0.4 LSB in both copies alike, and its O and X nodes reset
+every cycle, so the latch added no shift that we could see.
+
+Attempt 2 missed because VTOP was still 25 to 70 LSB off when the equaliser
+let go, so the preamp went back into its clamp. An ideal 1 kohm switch held
+for 20 ns left the output 6.6 mV off at CLKC rising (slow_hot, trace), for
+the same reason. Attempt 3 took the swing away, but the preamp still started
+from the clamp level of the trial before (+450 mV) and was 2.2 mV off at
+CLKC rising at slow_hot, which cost 0.156 LSB. Attempt 4 met the bit-8 cases,
+but a dev copy of the deck with bit-7 cases (772 then 644, and 260 then 388)
+gave a shift of -0.94 LSB at slow_hot, because B7's PMOS was as slow as
+B8's had been. With attempt 5 the same copy gave 0.031 LSB.
+
+The fix has two parts. The B8, B7 and B6 drivers now have B9's PMOS ratio, so
+VTOP settles to within 0.02 LSB 15 ns after the edge at slow_hot, and the
+latch shorts the preamp outputs for the first 9.3 to 12.5 ns after CLKC falls
+(``doc/comparator.rst``), so the preamp starts from its balance once the DAC
+has settled. The bit-9 decision follows the sampling phase, not a CLKC
+falling edge, so it gets no equaliser. Before it, the floating MSB plates
+leave VTOP about 30 LSB below VH and the preamp output 0.22 V off, which
+this deck does not cover.
+
+The other rows were run again with ``signoff sim`` after the change. comp
+gave 0.220 LSB of noise at fast_hot (0.223 before) and noise_band 3.8 % at
+most, latch_speed 17.96 ns at slow_hot (17.64 before) with no wrong
+decision, and settle 12.4 ns at slow_cold, unchanged because B9's driver is.
+The wider PMOS moved sample_offset by 0.006 LSB at most (-0.188 LSB at
+fast_hot), and track gave -0.093 LSB at slow_cold and boot_stress 0.080 V at
+fast_cold, both within 0.002 of the clean-clone run. The offset deck at typ
+over seeds 1 to 10 gave a sigma of 0.561 LSB before and after, each seed
+within 0.008 LSB of its old figure.
+
+The first full run of the deck at fast_hot stopped with "timestep too small"
+at node vdd of one copy, in the third search step. The deck set each step's
+inputs with ``alterparam`` and ``reset``, and the same step run on its own
+finished. The inputs are now set with ``alter`` on the sources, which keeps
+the parsed circuit, and every corner finishes with the same figures as the
+runs that did.
