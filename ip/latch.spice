@@ -1,4 +1,4 @@
-* Plasar comparator latch: PMOS-input StrongARM, NOR SR latch, output buffer
+* Plasar comparator latch: PMOS-input StrongARM, NOR SR latch, output buffer, preamp output equaliser
 .subckt latch INP INN CLKC CMP VDD VSS
 
 * clock phase for the tail and the reset switches
@@ -53,17 +53,22 @@ XMB2 CMP QB VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68
 * moves, and its recovery from there (5.5 ns a time constant) still showed at
 * the next decision (see doc/notes). The release comes at least 18 ns ahead of
 * the decision, more than three of the preamp's time constants.
+
+* delay, about 100 kohm on 145 fF
 XRD CLKB DN VSS rppd w=1u l=385u b=0
 XCD DN VSS cap_cmim w=9.8u l=9.8u
 XMD1 DNB DN VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMD2 DNB DN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMD3 DD DNB VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMD4 DD DNB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
 * EQ = NOR(CLKC, DD)
 XMQ1 EQM CLKC VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMQ2 EQ DD EQM VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMQ3 EQ CLKC VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMQ4 EQ DD VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* switch across the preamp outputs
 XMEQ INP EQ INN VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends latch
