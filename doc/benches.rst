@@ -30,6 +30,10 @@ logic         failures and unknown outputs              logic_bench             
 boot_stress   device voltages, VX and the VX switch,    boot_stress                     slow_cold, fast_cold
               leg resistance, stress_margin_v
 sample_offset sample_err_lsb, drift_lsb, offset_lsb     sample_offset                   every corner
+memory        shift_high_lsb, shift_low_lsb,            memory                          every corner
+              overdrive_high_lsb, overdrive_low_lsb,
+              memory_lsb, offset_high_lsb,
+              offset_low_lsb
 model         dnl_yield_pct, sndr_median_db, worst DNL  dnl_yield, sndr, sndr_stretch   slow_hot
               and INL, ENOB, error shares
 agree         model_lsb, transistor_lsb, carry_diff_lsb model_agree                     every corner
@@ -95,6 +99,14 @@ sample_offset typ                                              23
 leak          fast_hot                                         34
 settle        slow_cold                                        14
 reset         typ                                              8
+
+boot_stress   fast_cold                                        138
+track         slow_cold, fast_hot                              98, 92
+sample_offset every corner                                     13 to 14
+memory        every corner                                     130 to 180
+leak          fast_hot                                         14
+settle        slow_cold                                        5
+reset         every corner                                     3 to 4
 comp          every corner                                     1 to 2
 latch_speed   every corner                                     1 to 2
 agree         every corner, 10 points, three at once           222 to 260
@@ -132,6 +144,9 @@ agree_256     slow_hot, search points alone (11 points)        224
 agree_384     slow_hot, search points alone (9 points)         202
 carry_trace   every corner, 75 searches (estimate)             about 16,000
 ============= ================================================ ===================
+
+The memory figure is the CPU time of ``signoff sim`` runs at each corner,
+eight transient runs of four front ends and comparators each.
 
 The conv runs are about 30 % longer than in the first cut, because the
 extracted array carries every wiring capacitance as its own element. The
