@@ -44,7 +44,7 @@ XRST vtop vx vh vcm rst vdd 0 dac_reset
 * comparator as in the converter, CLKC high in the second half of every cycle from cycle 3 on
 IBIAS ibias 0 10u
 RBIAS ibias 0 10meg
-XPRE vtop vh outp outn ibias vdd 0 preamp
+XPRE vtop vh outp outn ibias clkc rst vcm vdd 0 preamp
 XBCLKC clkc clkci vdd 0 sg13g2_buf_2
 XLAT outp outn clkc cmp vdd 0 latch
 
@@ -85,6 +85,7 @@ XCO co 0 cap_cmim w=7.0u l=7.0u
 * RST starts low, so the top plates and VH float at the operating point
 .ic v(vtopfs)=0.45 v(xfs.vx)=0.45 v(xfs.vh)=0.45 v(vtopk)=0.45 v(xk.vx)=0.45 v(xk.vh)=0.45
 + v(xhfs.vh)=0.45 v(xhk.vh)=0.45
++ v(xfs.outp)=0.45 v(xfs.outn)=0.45 v(xk.outp)=0.45 v(xk.outn)=0.45
 
 .tran 0.1n 900n
 .control

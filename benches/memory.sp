@@ -45,7 +45,8 @@ RIN vins vin 1k
 * clocks through kit buffers as in sar_io, RST low in the precharge cycle
 VSMP smpi 0 pwl(0 0 {t0} 0 {t0 + 0.2n} {vdd} {t0 + 2.5*tc} {vdd} {t0 + 2.5*tc + 0.2n} 0)
 VRST rsti 0 pwl(0 0 {t0} 0 {t0 + 0.2n} {vdd} {t0 + 2*tc} {vdd} {t0 + 2*tc + 0.2n} 0)
-VCLKC clkci 0 pwl(0 0 {t3 + tc/2} 0 {t3 + tc/2 + 0.2n} {vdd} {t4} {vdd} {t4 + 0.2n} 0
+VCLKC clkci 0 pwl(0 0 {t3 - tc/2} 0 {t3 - tc/2 + 0.2n} {vdd} {t3} {vdd} {t3 + 0.2n} 0
++ {t3 + tc/2} 0 {t3 + tc/2 + 0.2n} {vdd} {t4} {vdd} {t4 + 0.2n} 0
 + {t4 + tc/2} 0 {t4 + tc/2 + 0.2n} {vdd} {t5} {vdd} {t5 + 0.2n} 0)
 XBSMP smp smpi vdd 0 sg13g2_buf_2
 XBRST rst rsti vdd 0 sg13g2_buf_4
@@ -116,7 +117,7 @@ XDRV b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bx
 XARR vtop vx b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bx vrefn 0 dac_array
 XBOOT vin b9 b8 b7 b6 b5 b4 bx smp vdd 0 bootswitch
 XRST vtop vx vh vcm rst vdd 0 dac_reset
-XPRE vtop vh outp outn ibias vdd 0 preamp
+XPRE vtop vh outp outn ibias clkc rst vcm vdd 0 preamp
 XLAT outp outn clkc cmp vdd 0 latch
 
 * wire loads of plasar_core
@@ -144,6 +145,7 @@ XLS vls cmp_ls trials first=768 second=772
 .ic v(xhs.vtop)=0.45 v(xhs.vx)=0.45 v(xhs.vh)=0.45
 .ic v(xll.vtop)=0.45 v(xll.vx)=0.45 v(xll.vh)=0.45
 .ic v(xls.vtop)=0.45 v(xls.vx)=0.45 v(xls.vh)=0.45
++ v(xhl.outp)=0.45 v(xhl.outn)=0.45 v(xhs.outp)=0.45 v(xhs.outn)=0.45 v(xll.outp)=0.45 v(xll.outn)=0.45 v(xls.outp)=0.45 v(xls.outn)=0.45
 
 .control
 * search window of 8 LSB around each second code, 8 steps
@@ -173,7 +175,7 @@ repeat 8
   alter vhs dc = $&vin_hs
   alter vll dc = $&vin_ll
   alter vls dc = $&vin_ls
-  tran 1n 374n
+  tran 1n 380n 0 0.5n
   * CMP before cycle 4 and before cycle 5
   foreach copy hl hs ll ls
     let one = -1

@@ -42,22 +42,16 @@ XRST vtop vx vh vcm rst vdd 0 dac_reset
 * two decisions on the same input, the second one is read
 VCK clk_src 0 pulse(0 {vdd} 151.25n 1n 1n 30.25n 62.5n)
 RCK clk_src clkc 50
-XPRE vtop vh outp outn ibias vdd 0 preamp
+XPRE vtop vh outp outn ibias clkc rst vcm vdd 0 preamp
 XLAT outp outn clkc cmp vdd 0 latch
 * logic input bridge and wire, estimate
 XCW1 cmp 0 cparasitic c=10f
 
-* RST starts low, so the top plates and VH float at the operating point
-.ic v(vtop)=0.45 v(vx)=0.45 v(vh)=0.45
+* RST starts low, so the top plates, VH and the preamp outputs float at the
+* operating point
+.ic v(vtop)=0.45 v(vx)=0.45 v(vh)=0.45 v(outp)=0.45 v(outn)=0.45
 
 .control
-op
-let lsb = v(vref_mon)/1024
-let half = v(vdd_src)/2
-set lsb = $&lsb
-set half = $&half
-destroy all
-
 * eight steps over +-4 mV at the converter input resolve 31 uV
 set low = -4m
 set high = 4m
@@ -66,8 +60,12 @@ repeat 8
   set middle = $&middle
   alterparam step = $middle
   reset
-  save v(cmp) v(vtop) v(vh)
+  save v(cmp) v(vtop) v(vh) v(vref_mon) v(vdd_src)
   tran 0.05n 265n
+  let lsb = v(vref_mon)[0]/1024
+  let half = v(vdd_src)[0]/2
+  set lsb = $&lsb
+  set half = $&half
   let level = -1
   let top0 = -1e30
   let vh0 = -1e30

@@ -75,8 +75,8 @@ XDRV b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bx
 * died out through the preamp's loads by the next read.
 IBIAS ibias 0 10u
 RBIAS ibias 0 10meg
-XPRE vtop vh outp outn ibias vdd 0 preamp
-VCLKC clkci 0 pulse(0 {vdd} {t3 + tc/2} 0.1n 0.1n {tc/2 - 0.1n} {tc})
+XPRE vtop vh outp outn ibias clkc rst vcm vdd 0 preamp
+VCLKC clkci 0 pulse(0 {vdd} {t3 - tc/2} 0.1n 0.1n {tc/2 - 0.1n} {tc})
 XBCLKC clkc clkci vdd 0 sg13g2_buf_2
 XLAT outp outn clkc cmp vdd 0 latch
 
@@ -90,6 +90,7 @@ XCW_CMP cmp 0 cparasitic c=10f
 
 * RST starts low, so the top plates and VH float at the operating point
 .ic v(vtop)=0.45 v(vx)=0.45 v(vh)=0.45
++ v(outp)=0.45 v(outn)=0.45
 
 .tran 0.1n 990n
 .control

@@ -42,7 +42,7 @@ XDRV b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bx
 + vrefp vrefn vdd 0 dac_drivers
 XARR vtop vx b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bx vrefn 0 dac_array
 XRST vtop vx vh vcm rst vdd 0 dac_reset
-XPRE vtop vh outp outn ibias vdd 0 preamp
+XPRE vtop vh outp outn ibias clkc rst vcm vdd 0 preamp
 XLAT outp outn clkc cmp vdd 0 latch
 
 * estimated wire loads, as in plasar_core and sar_io
@@ -61,7 +61,7 @@ XCW_NG8 ng8 0 cparasitic c=5f
 
 * shared control inputs; a high gate input holds its plate at VREFN
 VRST rst_in 0 PWL(0 0 30n 0 30.2n {vdd} 100n {vdd} 100.2n 0)
-VCLKC clkc_in 0 pulse(0 {vdd} {t3 + tc/2} 0.1n 0.1n {tc/2 - 0.1n} {tc})
+VCLKC clkc_in 0 pulse(0 {vdd} {t3 - tc/2} 0.1n 0.1n {tc/2 - 0.1n} {tc})
 VG9 g9_in 0 PWL(0 {vdd} {t3} {vdd} {t3 + 0.2n} 0 {t4} 0 {t4 + 0.2n} {vdd})
 VG8 g8_in 0 PWL(0 {vdd} {t4} {vdd} {t4 + 0.2n} 0)
 VG8R g8_ref 0 PWL(0 {vdd} {t3} {vdd} {t3 + 0.2n} 0)
@@ -72,6 +72,7 @@ XREF rst_in clkc_in hi_in g8_ref vtop_ref vh_ref front
 
 * RST starts low, so the top plates and VH float at the operating point
 .ic v(vtop)=0.45 v(xpair.vx)=0.45 v(vh)=0.45 v(vtop_ref)=0.45 v(xref.vx)=0.45 v(vh_ref)=0.45
++ v(xpair.outp)=0.45 v(xpair.outn)=0.45 v(xref.outp)=0.45 v(xref.outn)=0.45
 
 .control
 save g9_in xpair.clkc vtop vh vtop_ref vh_ref

@@ -81,7 +81,7 @@ XDRV b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bx
 * comparator as in the converter
 IBIAS ibias 0 10u
 RBIAS ibias 0 10meg
-XPRE vtop vh outp outn ibias vdd 0 preamp
+XPRE vtop vh outp outn ibias clkc rst vcm vdd 0 preamp
 XBCLKC clkc clkci vdd 0 sg13g2_buf_2
 XLAT outp outn clkc cmp vdd 0 latch
 
@@ -103,9 +103,9 @@ VSMP smps 0 pulse(0 {vdd} {t0} 1n 1n {2.5*tc - 1n} 1u)
 VRST rsts 0 pwl(0 0 50n 0 51n {vdd} {t0 + 2*tc} {vdd} {t0 + 2*tc + 1n} 0)
 VSMPL smpl 0 pulse(0 {vdd} 5n 1n 1n {t0 + 2.5*tc - 6n} 1u)
 
-* CLKC is low until the second half of cycle 3, so the latch sits in reset
-* through every read below and its kick never reaches them.
-VCLKC clkci 0 pulse(0 {vdd} {t0 + 3.5*tc} 0.1n 0.1n {tc/2 - 0.1n} {tc})
+* CLKC first rises in the second half of cycle 2, as in the converter. The
+* reads below come just before its second pulse.
+VCLKC clkci 0 pulse(0 {vdd} {t0 + 2.5*tc} 0.1n 0.1n {tc/2 - 0.1n} {tc})
 
 * rising step 0 to 0.84 V after code 0
 VINA vina 0 pwl(0 0 {t0} 0 {t0 + 1n} 0.84)
@@ -149,6 +149,7 @@ XF vinf smpl rsts clkci vdd vrefp vrefn df tcase toff=3n
 + v(xl.vtop)=0.45 v(xl.vx)=0.45 v(xl.vh)=0.45 v(xk.vtop)=0.45 v(xk.vx)=0.45 v(xk.vh)=0.45
 + v(xe.vtop)=0.45 v(xe.vx)=0.45 v(xe.vh)=0.45 v(xb.vtop)=0.45 v(xb.vx)=0.45 v(xb.vh)=0.45
 + v(xf.vtop)=0.45 v(xf.vx)=0.45 v(xf.vh)=0.45
++ v(xa.outp)=0.45 v(xa.outn)=0.45 v(xd.outp)=0.45 v(xd.outn)=0.45 v(xg.outp)=0.45 v(xg.outn)=0.45 v(xh.outp)=0.45 v(xh.outn)=0.45 v(xl.outp)=0.45 v(xl.outn)=0.45 v(xk.outp)=0.45 v(xk.outn)=0.45 v(xe.outp)=0.45 v(xe.outn)=0.45 v(xb.outp)=0.45 v(xb.outn)=0.45 v(xf.outp)=0.45 v(xf.outn)=0.45
 
 .tran 0.1n 420n
 .control

@@ -46,29 +46,4 @@ XMS8 QB Q VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMB1 CMP QB VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMB2 CMP QB VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* preamp output equaliser
-* XMEQ shorts the preamp outputs from CLKC falling until DN, CLKB through an
-* RC of about 15 ns, crosses the inverter threshold, 9.3 to 12.5 ns later over
-* the corners. Each new trial drives the preamp into its clamp while the DAC
-* moves, and its recovery from there (5.5 ns a time constant) still showed at
-* the next decision (see doc/notes). The release comes at least 18 ns ahead of
-* the decision, more than three of the preamp's time constants.
-
-* delay, about 100 kohm on 145 fF
-XRD CLKB DN VSS rppd w=1u l=385u b=0
-XCD DN VSS cap_cmim w=9.8u l=9.8u
-XMD1 DNB DN VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMD2 DNB DN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMD3 DD DNB VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMD4 DD DNB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-
-* EQ = NOR(CLKC, DD)
-XMQ1 EQM CLKC VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMQ2 EQ DD EQM VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMQ3 EQ CLKC VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMQ4 EQ DD VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-
-* switch across the preamp outputs
-XMEQ INP EQ INN VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
 .ends latch

@@ -1,30 +1,76 @@
-* Plasar comparator preamplifier: PMOS pair with rppd loads
-.subckt preamp INP INN OUTP OUTN IBIAS VDD VSS
+* Plasar comparator preamplifier: two PMOS stages with rppd loads, output offset storage
+.subckt preamp INP INN OUTP OUTN IBIAS CLKC RST VCM VDD VSS
 
-* bias mirror, 10 uA in, 18.75 uA tail
+* bias mirror, 10 uA in, 18.75 uA to the first tail and 20 uA to the second
 * Fingers of 5 um: single fingers much wider than 10 um model a far higher |VT|.
 XMB IBIAS IBIAS VDD VDD sg13_lv_pmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 XMT1 TAIL IBIAS VDD VDD sg13_lv_pmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 XMT2 TAIL IBIAS VDD VDD sg13_lv_pmos w=35u l=1u ng=7 as=7.4p ad=7.4p ps=42.96u pd=42.96u
+XMT3 TAIL2 IBIAS VDD VDD sg13_lv_pmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+XMT4 TAIL2 IBIAS VDD VDD sg13_lv_pmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 
-* input pair in its own n-well tied to the tail
-* W L of 64 um2 keeps the pair near 0.39 mV sigma. L = 0.5 um, because at
-* L = 1 um the pair's gate load on VTOP and VH and its induced gate noise put
-* the comparator over its noise row at fast_hot.
-XM1 OUTN INP TAIL TAIL sg13_lv_pmos w=128u l=0.5u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u
-XM2 OUTP INN TAIL TAIL sg13_lv_pmos w=128u l=0.5u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u
+* first stage
+* The input pair sits in its own n-well tied to the tail. Its offset is
+* stored at the outputs, so the pair is sized for noise and for its gate load
+* on VTOP and VH.
+XM1 OUT1N INP TAIL TAIL sg13_lv_pmos w=128u l=0.5u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u
+XM2 OUT1P INN TAIL TAIL sg13_lv_pmos w=128u l=0.5u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u
 
-* loads, 50 kohm sets the output level near 0.5 V
-XR1 OUTP VSS VSS rppd w=1u l=190u b=0
-XR2 OUTN VSS VSS rppd w=1u l=190u b=0
+* loads, 43 kohm sets the output level near 0.4 V, low enough for the
+* second stage's tail at slow_cold
+XR1 OUT1P VSS VSS rppd w=1u l=163u b=0
+XR2 OUT1N VSS VSS rppd w=1u l=163u b=0
 
-* output clamp
+* first stage clamp
 * Off near balance. A full-scale MSB step puts the whole tail into one load,
-* whose output then rose to 0.97 V at slow, -40 C and 1.32 V, left its input
-* device in triode with the drain junction near forward bias, and took over
-* 30 ns to recover while VH drifted with it. The clamp holds the outputs
-* within a threshold of each other.
-XMC1 OUTP OUTP OUTN VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMC2 OUTN OUTN OUTP VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* whose output then rose to 0.97 V at slow, -40 C and 1.32 V and took over
+* 30 ns to recover.
+XMC1 OUT1P OUT1P OUT1N VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMC2 OUT1N OUT1N OUT1P VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* second stage, in its own n-well tied to TAIL2
+* 30 kohm at 10 uA a side puts the outputs near 0.3 V, which leaves room for
+* the first stage's offset times both gains while it is stored, and keeps the
+* stage fast enough to leave its limit within a few ns.
+XM3 OUT2N OUT1P TAIL2 TAIL2 sg13_lv_pmos w=32u l=0.5u ng=4 as=6.72p ad=6.08p ps=37.68u pd=33.52u
+XM4 OUT2P OUT1N TAIL2 TAIL2 sg13_lv_pmos w=32u l=0.5u ng=4 as=6.72p ad=6.08p ps=37.68u pd=33.52u
+XR3 OUT2P VSS VSS rppd w=1u l=116u b=0
+XR4 OUT2N VSS VSS rppd w=1u l=116u b=0
+
+* output offset storage
+* While RST is high VTOP and VH sit at VCM, so both stages show only their
+* own offset, which the coupling caps hold once RST falls. The latch side is
+* reset to VCM. The Metal5 plate goes on the driven side.
+XCC1 OUTP OUT2P cap_cmim w=16u l=16u
+XCC2 OUTN OUT2N cap_cmim w=16u l=16u
+XMS1 OUTP RST VCM VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMS2 OUTN RST VCM VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* equaliser
+* XMQ1 shorts the first stage's outputs from CLKC falling until DN, CLKB
+* through an RC of about 20 ns, crosses the inverter threshold, 11.6 to
+* 15.2 ns later over the corners. Each new trial drives both stages into
+* their limits while the DAC moves, and their recovery from there still
+* showed at the next decision (see doc/notes). The second stage is left
+* free, because its outputs rest at the stored offset times its gain.
+XMI1 CLKB CLKC VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMI2 CLKB CLKC VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* delay, about 135 kohm on 145 fF
+XRD CLKB DN VSS rppd w=1u l=520u b=0
+XCD DN VSS cap_cmim w=9.8u l=9.8u
+XMD1 DNB DN VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMD2 DNB DN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMD3 DD DNB VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMD4 DD DNB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* EQ = NOR(CLKC, DD)
+XMN1 EQM CLKC VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMN2 EQ DD EQM VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMN3 EQ CLKC VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMN4 EQ DD VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* switches across the stages' outputs
+XMQ1 OUT1P EQ OUT1N VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends preamp

@@ -1,13 +1,13 @@
 // The SAR controller runs one conversion every 16 CLK periods from a 16-cycle
-// counter: tracking with SMP and RST high, sampling at the rising edge of
-// cycle 2, ten decisions with CLKC high in the low half of cycles 3 to 12, and
-// DOUT with EOC in cycle 13. The rising edge advances the counter and the
-// trial code, and falling-edge flops end SMP and release the MSB drivers half
-// a cycle early. The code register is cleared wherever its drivers are off, so
-// PG is that register inverted, and NG has a register of its own. Every flop
-// resets to zero, which is also the reset state of the outputs. Release enters
-// cycle 15, so RST is low for one cycle and the reset switches' gate booster
-// is charged before the first sample.
+// counter: tracking with SMP and RST high, sampling at the rising edge of cycle
+// 2, ten decisions with CLKC high in the low half of cycles 3 to 12 (and an
+// unread one in cycle 2), and DOUT with EOC in cycle 13. The rising edge
+// advances the counter and the trial code, and falling-edge flops end SMP and
+// release the MSB drivers half a cycle early. The code register is cleared
+// wherever its drivers are off, so PG is that register inverted, and NG has a
+// register of its own. Every flop resets to zero, which is also the reset state
+// of the outputs. Release enters cycle 15, so RST is low for one cycle and the
+// reset switches' gate booster is charged before the first sample.
 
 module sar_ctrl (
     input  logic        CLK,
@@ -110,7 +110,10 @@ module sar_ctrl (
 
   // The decision window opens only while CLK is low. It changes right after
   // the rising edge, when the low phase is already over, so CLKC has no glitch.
-  assign CLKC = deciding & ~CLK;
+  // CLKC also rises in the low half of cycle 2, with the MSB plates floating.
+  // That decision is never read. Its falling edge starts the preamp's
+  // equaliser as the first trial is driven, as for every later trial.
+  assign CLKC = (deciding | (tracking & held)) & ~CLK;
 
   // DAC drivers
   // PG low puts the bit at VREFP, NG low with PG high leaves it floating.

@@ -116,7 +116,7 @@ module tb_sar_ctrl;
     end else begin
       smp_expected  = cycle <= 1 || (cycle == 2 && !low_half);
       rst_expected  = cycle <= 1;
-      clkc_expected = cycle >= 3 && cycle <= 12 && low_half;
+      clkc_expected = cycle >= 2 && cycle <= 12 && low_half;
       eoc_expected  = cycle == 13;
       msb_on        = (cycle >= 3 && cycle <= 14) || (cycle == 15 && !low_half);
       lsb_on        = cycle >= 3 && cycle <= 13;
@@ -176,7 +176,9 @@ module tb_sar_ctrl;
 
   always @(posedge CLKC) begin
     #0.01;
-    if (PG !== NG || PG[10] !== 1'b1)
+    // The pulse of cycle 2 only starts the preamp's equaliser. Its decision,
+    // with the MSB plates floating, is never read.
+    if (cycle != 2 && (PG !== NG || PG[10] !== 1'b1))
       fail($sformatf("a driver floats while CLKC is high: PG %b NG %b", PG, NG));
     if (SMP !== 1'b0 || RST !== 1'b0)
       fail("CLKC high while sampling");
