@@ -85,7 +85,7 @@ def figures(values, names, what):
 
 FRONT_END = {
     "comparator_noise_lsb": ("comp", "noise_lsb"),
-    "comparator_offset_lsb": ("offset", "offset_lsb"),
+    "comparator_offset_lsb": ("offset", "comparator_offset_lsb"),
     "sample_offset_lsb": ("sample_offset", "offset_lsb"),
     "memory_shift_high_lsb": ("memory", "shift_high_lsb"),
     "memory_shift_low_lsb": ("memory", "shift_low_lsb"),
@@ -93,6 +93,10 @@ FRONT_END = {
     "memory_overdrive_low_lsb": ("memory", "overdrive_low_lsb"),
 }
 MEMORY = tuple(name for name in FRONT_END if name.startswith("memory_"))
+# The offset deck's own figure holds the pedestal left by the replica, whose
+# mismatch belongs in the sigma. Its nominal part is in sample_offset already,
+# so the nominal comparator offset is printed without it.
+OFFSET_SIGMA = ("offset", "offset_lsb")
 DECKS = ROOT / "benches"
 
 
@@ -156,7 +160,7 @@ def offset_sigma(header, netlist, folder, seeds, ngspice="ngspice", jobs=3, deck
     if not header.is_file():
         raise SimulationError(f"header {header}: no such file")
     nominal = header.read_text()
-    bench, name = FRONT_END["comparator_offset_lsb"]
+    bench, name = OFFSET_SIGMA
     folder = pathlib.Path(folder)
 
     def sample(seed):

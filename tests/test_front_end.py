@@ -46,7 +46,7 @@ def test_each_deck_runs_once(tmp_path, monkeypatch):
     def run(name, text, folder, ngspice="ngspice"):
         runs.append(name)
         return {"shift_high_lsb": 0.1, "shift_low_lsb": 0.2, "overdrive_high_lsb": -200.0,
-                "overdrive_low_lsb": 200.0, "offset_lsb": 0.3}
+                "overdrive_low_lsb": 200.0, "offset_lsb": 0.2, "comparator_offset_lsb": 0.3}
 
     monkeypatch.setattr(spice, "run", run)
     decks = tmp_path / "decks"

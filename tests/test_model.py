@@ -215,7 +215,7 @@ def test_printed_figures_must_be_numbers():
 
 def test_hold_capacitor_of_dac_reset():
     text = (pathlib.Path(__file__).parent.parent / "ip" / "dac_reset.spice").read_text()
-    assert bench.hold_capacitor(text) == "xch a b cap_cmim w=40u l=40u"
+    assert bench.hold_capacitor(text) == "xch a b cap_cmim w=57.7u l=57.7u"
 
 
 # The comparator's memory

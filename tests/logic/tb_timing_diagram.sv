@@ -23,14 +23,16 @@ module tb_timing_diagram;
   always #(PERIOD / 2) CLK = ~CLK;
 
   // Comparator
-  // CMP high clears the bit under test, so decision n answers the inverse of
-  // bit 9 - n. The latch resolves a few nanoseconds after CLKC rises and the
-  // SR latch holds CMP until the next decision.
-  int decision = 0;
+  // CMP high clears the bit under test, so pulse n answers the inverse of
+  // bit 10 - n. The first pulse of a conversion, in cycle 2, is never read.
+  // The latch resolves a few nanoseconds after CLKC rises and the SR latch
+  // holds CMP until the next decision.
+  int pulse = 0;
 
   always @(posedge CLKC) begin
-    #5 CMP = ~CODE[9 - decision];
-    decision = (decision + 1) % 10;
+    if (pulse > 0)
+      #5 CMP = ~CODE[10 - pulse];
+    pulse = (pulse + 1) % 11;
   end
 
   // Trace
