@@ -58,7 +58,7 @@ XRST vtop vx vh vcm rst vdd 0 dac_reset
 * decisions set no device voltage of the blocks judged here.
 IBIAS ibias 0 10u
 RBIAS ibias 0 10meg
-XPRE vtop vh outp outn ibias clkc rst vcm vdd 0 preamp
+XPRE vtop vh outp outn ibias clkc rst vdd 0 preamp
 XBCLKC clkc 0 vdd 0 sg13g2_buf_2
 XLAT outp outn clkc cmp vdd 0 latch
 XCW_VTOP vtop 0 cparasitic c=10f

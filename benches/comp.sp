@@ -25,8 +25,8 @@ XRST vtop vx vh vcm rstd vdd 0 dac_reset
 RTOP vtop vcm 10meg noisy=0
 RX vx vcm 10meg noisy=0
 RH vh vcm 10meg noisy=0
-RSP outp vcm 10meg noisy=0
-RSN outn vcm 10meg noisy=0
+RSP outp xpre.vb 10meg noisy=0
+RSN outn xpre.vb 10meg noisy=0
 
 * probe of the voltage that the storage caps hold, for .noise only
 BPRB prb 0 v = v(xpre.out2p) - v(outp) - v(xpre.out2n) + v(outn)
@@ -36,7 +36,7 @@ VCK clk_src 0 pulse(0 {vdd} 10n 1n 1n 30.25n 62.5n)
 RCK clk_src clkc 50
 * offset storage held, RST low; the second noise run closes it
 VRST rst 0 dc 0
-XPRE vtop vh outp outn ibias clkc rst vcm vdd 0 preamp
+XPRE vtop vh outp outn ibias clkc rst vdd 0 preamp
 * latch on its own supply, so that i(VDD) is the preamp with IBIAS
 VDDC vddc 0 {vdd}
 XLAT outp outn clkc cmp vddc 0 latch

@@ -17,8 +17,6 @@ RN inn_src inn 500
 * input loads in place of VTOP and VH
 XCP inp 0 cap_cmim w=59.4u l=59.4u
 XCN inn 0 cap_cmim w=57.7u l=57.7u
-VCMS vcms 0 {0.45 + 0}
-RCM vcms vcm 1k
 
 * offset storage until 120 ns, then evaluation while CLKC is high
 VRS rst_src 0 pwl(0 {vdd} 120n {vdd} 121n 0)
@@ -26,7 +24,7 @@ RRS rst_src rst 50
 VCK clk_src 0 pulse(0 {vdd} 156.25n 1n 1n 30.25n 62.5n)
 RCK clk_src clkc 50
 
-XPRE inp inn outp outn ibias clkc rst vcm vdd 0 preamp
+XPRE inp inn outp outn ibias clkc rst vdd 0 preamp
 XLAT outp outn clkc cmp vdd 0 latch
 XCW1 cmp 0 cparasitic c=10f
 

@@ -44,7 +44,7 @@ XRST vtop vx vh vcm rst vdd 0 dac_reset
 * comparator as in the converter, CLKC high in the second half of every cycle from cycle 3 on
 IBIAS ibias 0 10u
 RBIAS ibias 0 10meg
-XPRE vtop vh outp outn ibias clkc rst vcm vdd 0 preamp
+XPRE vtop vh outp outn ibias clkc rst vdd 0 preamp
 XBCLKC clkc clkci vdd 0 sg13g2_buf_2
 XLAT outp outn clkc cmp vdd 0 latch
 

@@ -117,7 +117,7 @@ XDRV b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bx
 XARR vtop vx b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bx vrefn 0 dac_array
 XBOOT vin b9 b8 b7 b6 b5 b4 bx smp vdd 0 bootswitch
 XRST vtop vx vh vcm rst vdd 0 dac_reset
-XPRE vtop vh outp outn ibias clkc rst vcm vdd 0 preamp
+XPRE vtop vh outp outn ibias clkc rst vdd 0 preamp
 XLAT outp outn clkc cmp vdd 0 latch
 
 * wire loads of plasar_core

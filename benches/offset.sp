@@ -42,7 +42,7 @@ XRST vtop vx vh vcm rst vdd 0 dac_reset
 * two decisions on the same input, the second one is read
 VCK clk_src 0 pulse(0 {vdd} 151.25n 1n 1n 30.25n 62.5n)
 RCK clk_src clkc 50
-XPRE vtop vh outp outn ibias clkc rst vcm vdd 0 preamp
+XPRE vtop vh outp outn ibias clkc rst vdd 0 preamp
 XLAT outp outn clkc cmp vdd 0 latch
 * logic input bridge and wire, estimate
 XCW1 cmp 0 cparasitic c=10f

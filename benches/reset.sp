@@ -40,7 +40,7 @@ XRST vtop vx vh vcm rst vdd 0 dac_reset
 * CLKC rises, where the comparator decides, so the latch's kick is not in them.
 IBIAS ibias 0 10u
 RBIAS ibias 0 10meg
-XPRE vtop vh outp outn ibias clkc rst vcm vdd 0 preamp
+XPRE vtop vh outp outn ibias clkc rst vdd 0 preamp
 VCLKC clkci 0 pulse(0 {vdd} 293.75n 0.1n 0.1n 31.15n 62.5n)
 XBCLKC clkc clkci vdd 0 sg13g2_buf_2
 XLAT outp outn clkc cmp vdd 0 latch

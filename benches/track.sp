@@ -81,7 +81,7 @@ XDRV b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bx
 * comparator as in the converter
 IBIAS ibias 0 10u
 RBIAS ibias 0 10meg
-XPRE vtop vh outp outn ibias clkc rst vcm vdd 0 preamp
+XPRE vtop vh outp outn ibias clkc rst vdd 0 preamp
 XBCLKC clkc clkci vdd 0 sg13g2_buf_2
 XLAT outp outn clkc cmp vdd 0 latch
 

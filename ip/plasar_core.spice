@@ -29,7 +29,7 @@ XBOOT VIN B9 B8 B7 B6 B5 B4 BX SMP VDD VSS bootswitch
 XRST VTOP VX VH VCM RST VDD VSS dac_reset
 
 * comparator
-XPRE VTOP VH OUTP OUTN IBIAS CLKC RST VCM VDD VSS preamp
+XPRE VTOP VH OUTP OUTN IBIAS CLKC RST VDD VSS preamp
 XLAT OUTP OUTN CLKC CMP VDD VSS latch
 
 * estimated wire loads between blocks

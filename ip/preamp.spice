@@ -1,5 +1,5 @@
 * Plasar comparator preamplifier: two PMOS stages with rppd loads, output offset storage
-.subckt preamp INP INN OUTP OUTN IBIAS CLKC RST VCM VDD VSS
+.subckt preamp INP INN OUTP OUTN IBIAS CLKC RST VDD VSS
 
 * bias mirror, 10 uA in, 18.75 uA to the first tail and 20 uA to the second
 * Fingers of 5 um: single fingers much wider than 10 um model a far higher |VT|.
@@ -40,11 +40,20 @@ XR4 OUT2N VSS VSS rppd w=1u l=116u b=0
 * output offset storage
 * While RST is high VTOP and VH sit at VCM, so both stages show only their
 * own offset, which the coupling caps hold once RST falls. The latch side is
-* reset to VCM. The Metal5 plate goes on the driven side.
+* reset to VB. The Metal5 plate goes on the driven side.
 XCC1 OUTP OUT2P cap_cmim w=16u l=16u
 XCC2 OUTN OUT2N cap_cmim w=16u l=16u
-XMS1 OUTP RST VCM VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMS2 OUTN RST VCM VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMS1 OUTP RST VB VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMS2 OUTN RST VB VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* latch input level
+* 5 uA into 95 kohm of rppd gives the level that a first stage with 50 kohm
+* loads had, which suits the latch's PMOS pair over the corners. Resetting to
+* VCM instead drew the stages' swings during tracking from VCM's 1 kohm and
+* cost 0.1 LSB of tracking error at slow_cold (see doc/notes).
+XMT5 VB IBIAS VDD VDD sg13_lv_pmos w=20u l=1u ng=4 as=4.6p ad=3.8p ps=27.32u pd=21.52u
+XRB VB VSS VSS rppd w=1u l=370u b=0
+XCB VB VSS cap_cmim w=20u l=20u
 
 * equaliser
 * XMQ1 shorts the first stage's outputs from CLKC falling until DN, CLKB
