@@ -47,12 +47,12 @@ XMS1 OUTP RST VB VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.6
 XMS2 OUTN RST VB VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * latch input level
-* 5 uA into 95 kohm of rppd gives the level that a first stage with 50 kohm
-* loads had, which suits the latch's PMOS pair over the corners. Resetting to
-* VCM instead drew the stages' swings during tracking from VCM's 1 kohm and
-* cost 0.1 LSB of tracking error at slow_cold (see doc/notes).
+* 5 uA into 80 kohm of rppd gives about 0.4 V, where the latch's PMOS pair
+* decides 0.42 mV within 13 ns at the slow corners. Resetting to VCM instead
+* drew the stages' swings during tracking from VCM's 1 kohm and cost 0.1 LSB
+* of tracking error at slow_cold (see doc/notes).
 XMT5 VB IBIAS VDD VDD sg13_lv_pmos w=20u l=1u ng=4 as=4.6p ad=3.8p ps=27.32u pd=21.52u
-XRB VB VSS VSS rppd w=1u l=370u b=0
+XRB VB VSS VSS rppd w=1u l=310u b=0
 XCB VB VSS cap_cmim w=20u l=20u
 
 * equaliser
