@@ -175,7 +175,9 @@ repeat 8
   alter vhs dc = $&vin_hs
   alter vll dc = $&vin_ll
   alter vls dc = $&vin_ls
-  tran 1n 380n 0 0.5n
+  * A step limit of 0.25 ns, because coarser steps stopped with "timestep too
+  * small" in the latch at fast_cold on some search steps.
+  tran 1n 380n 0 0.25n
   * CMP before cycle 4 and before cycle 5
   foreach copy hl hs ll ls
     let one = -1
