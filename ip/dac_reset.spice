@@ -52,11 +52,11 @@ XMNGX GATEX VDD MIDX VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd
 XMNRX MIDX RSTB VCM VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * replica switch and hold capacitor
-* The width starts from the VTOP switch scaled by CH over the capacitance on
-* VTOP (2.1 um). It is trimmed to 2.0 um, so VH steps 0.06 LSB less than VTOP
-* at RST falling and offsets the input kick that the 1 kohm source leaves on
-* the held input. That centres both the pedestal and the sampled input's
-* systematic offset at every corner (see doc/notes).
+* CH is close to the 5.0 pF that the array puts on VTOP at typ, so the
+* preamp pair's gate charge and the latch's kick move VH as much as VTOP. The
+* switch then starts at the VTOP switch's 4 um and is trimmed to 3.8 um, so
+* VH steps about 0.1 LSB less than VTOP at RST falling and offsets the input
+* kick that the 1 kohm source leaves on the held input (see doc/notes).
 XMH VH GATE VCM VSS sg13_lv_nmos w=3.8u l=0.13u as=1.292p ad=1.292p ps=8.28u pd=8.28u
 XCH VH VSS cap_cmim w=57.7u l=57.7u
 

@@ -34,6 +34,7 @@ XLAT OUTP OUTN CLKC CMP VDD VSS latch
 
 * estimated wire loads between blocks
 XCW_VTOP VTOP VSS cparasitic c=10f
+XCW_VX VX VSS cparasitic c=3f
 XCW_VH VH VSS cparasitic c=10f
 XCW_OUTP OUTP VSS cparasitic c=5f
 XCW_OUTN OUTN VSS cparasitic c=5f

@@ -37,6 +37,9 @@ MISMATCH_UM = 0.01
 
 BOLTZMANN = 1.380649e-23
 
+# The converter's netlist, whose estimated wire loads sit on the top plates
+CORE = ROOT / "ip" / "plasar_core.spice"
+
 
 class ArrayError(Exception):
     pass
@@ -162,8 +165,9 @@ def units_of(netlist_text):
     return units, bridge
 
 
-def from_extraction(header, netlist, folder, ngspice="ngspice"):
-    """The array as the corner's ngspice reads it: the capacitance report's matrix and the units."""
+def from_extraction(header, netlist, folder, ngspice="ngspice", core=CORE):
+    """The array as the corner's ngspice reads it: the capacitance report's matrix and the units,
+    with the converter's estimated wire loads on VTOP and VX."""
     try:
         text = cap_report.read_text(netlist, "netlist")
         units, bridge = units_of(text)
@@ -177,9 +181,33 @@ def from_extraction(header, netlist, folder, ngspice="ngspice"):
                                          ports, bridges, "model")
         values = cap_report.printed_values(cap_report.run_ngspice(ngspice, deck, log), expected, log)
         coupling, total = cap_report.matrix(values)
+        loads = wire_loads(cap_report.read_text(core, "converter netlist"))
     except cap_report.ReportError as error:
         raise ArrayError(str(error)) from None
+    for net, load in loads.items():
+        total[net] += load
     return from_matrix(coupling, total, units, bridge)
+
+
+def wire_loads(core_text):
+    """The estimated wire loads in fF that the converter's netlist puts on VTOP and VX.
+
+    A load on VX adds to Cp,LSB and moves every 16-code carry, so it belongs
+    in the model until the top level is drawn.
+    """
+    loads = {}
+    for line in core_text.splitlines():
+        words = line.split()
+        if len(words) < 5 or words[3].lower() != "cparasitic" or words[1].upper() not in ("VTOP", "VX"):
+            continue
+        match = re.fullmatch(r"c=([0-9.]+(?:e-?\d+)?)f", words[4], re.IGNORECASE)
+        if not match or words[2].upper() != "VSS":
+            raise ArrayError(f"wire load line not understood: {line.strip()}")
+        loads[words[1].upper()] = loads.get(words[1].upper(), 0.0) + float(match.group(1))
+    missing = [net for net in ("VTOP", "VX") if net not in loads]
+    if missing:
+        raise ArrayError(f"the converter's netlist has no wire load on {', '.join(missing)}")
+    return loads
 
 
 def from_matrix(coupling, total, units, bridge):

@@ -338,3 +338,39 @@ def test_missing_memory_figure_fails():
     figures = {"memory_shift_high_lsb": 0.4, "memory_shift_low_lsb": 0.1, "memory_overdrive_high_lsb": -220.0}
     with pytest.raises(converter.MemoryFigureError, match="memory_overdrive_low_lsb"):
         converter.Memory.from_figures(figures)
+
+
+# Estimated wire loads of the converter's netlist
+
+CORE_LOADS = """XCW_VTOP VTOP VSS cparasitic c=10f
+XCW_VX VX VSS cparasitic c=3f
+XCW_VH VH VSS cparasitic c=10f
+"""
+
+
+def test_wire_loads_of_the_converter_netlist():
+    assert dac.wire_loads(CORE_LOADS) == {"VTOP": 10.0, "VX": 3.0}
+    assert dac.wire_loads((pathlib.Path(__file__).parent.parent / "ip" / "plasar_core.spice").read_text())["VX"] > 0
+
+
+def test_wire_load_missing_on_vx_fails():
+    with pytest.raises(dac.ArrayError, match="no wire load on VX"):
+        dac.wire_loads("XCW_VTOP VTOP VSS cparasitic c=10f\n")
+
+
+def test_garbled_wire_load_fails():
+    with pytest.raises(dac.ArrayError, match="not understood"):
+        dac.wire_loads("XCW_VTOP VTOP VSS cparasitic c=10f\nXCW_VX VX VSS cparasitic c=3p\n")
+
+
+def test_three_femtofarads_on_vx_widen_the_lsb_carry():
+    # the same Cs with 3 fF more from VX to ground, as the netlist's VX load adds it
+    plain = dac.ideal()
+    loaded = dac.ideal(cs_ff=plain.cs(), cp_lsb_ff=3.0)
+
+    def carry_dnl(array):
+        levels = array.dac_levels(0.9)[0]
+        return (levels[16] - levels[15]) / (0.9 / 1024) - 1
+
+    assert carry_dnl(plain) == pytest.approx(0.0, abs=1e-9)
+    assert 0.02 < carry_dnl(loaded) < 0.05
