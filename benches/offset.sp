@@ -17,15 +17,16 @@ RREFN vrefns vrefn 20
 VCMS vcms 0 {0.45 + 0}
 RCM vcms vcm 1k
 
-* reset through a kit buffer, low for 50 ns first so the gate booster charges
-VRSTI rsti 0 pwl(0 0 50n 0 51n {vdd} 120n {vdd} 121n 0)
+* reset through a kit buffer, low for 50 ns first so the gate booster charges,
+* then high for two cycles as in the converter
+VRSTI rsti 0 pwl(0 0 50n 0 51n {vdd} 176n {vdd} 177n 0)
 XBRST rst rsti vdd 0 sg13g2_buf_4
 
 * sampling plates step by the search value after RST falls
 * B9 steps again by 0.45 V after the decisions, which gives the gain.
-VB9 b9s 0 pwl(0 0 130n 0 135n {step} 250n {step} 251n {step + 0.45})
+VB9 b9s 0 pwl(0 0 186n 0 191n {step} 306n {step} 307n {step + 0.45})
 RB9 b9s b9 20
-VBM bms 0 pwl(0 0 130n 0 135n {step})
+VBM bms 0 pwl(0 0 186n 0 191n {step})
 RB8 bms b8 20
 RB7 bms b7 20
 RB6 bms b6 20
@@ -40,7 +41,7 @@ XARR vtop vx b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bx vrefn 0 dac_array
 XRST vtop vx vh vcm rst vdd 0 dac_reset
 
 * two decisions on the same input, the second one is read
-VCK clk_src 0 pulse(0 {vdd} 151.25n 1n 1n 30.25n 62.5n)
+VCK clk_src 0 pulse(0 {vdd} 207.25n 1n 1n 30.25n 62.5n)
 RCK clk_src clkc 50
 XPRE vtop vh outp outn ibias clkc rst vdd 0 preamp
 XLAT outp outn clkc cmp vdd 0 latch
@@ -61,7 +62,7 @@ repeat 8
   alterparam step = $middle
   reset
   save v(cmp) v(vtop) v(vh) v(vref_mon) v(vdd_src)
-  tran 0.05n 265n
+  tran 0.05n 321n
   let lsb = v(vref_mon)[0]/1024
   let half = v(vdd_src)[0]/2
   set lsb = $&lsb
@@ -73,13 +74,13 @@ repeat 8
   let vh1 = -1e30
   let top2 = -1e30
   let top3 = -1e30
-  meas tran level find v(cmp) at=240n
-  meas tran top0 find v(vtop) at=115n
-  meas tran vh0 find v(vh) at=115n
-  meas tran top1 find v(vtop) at=128n
-  meas tran vh1 find v(vh) at=128n
-  meas tran top2 find v(vtop) at=248n
-  meas tran top3 find v(vtop) at=263n
+  meas tran level find v(cmp) at=296n
+  meas tran top0 find v(vtop) at=171n
+  meas tran vh0 find v(vh) at=171n
+  meas tran top1 find v(vtop) at=184n
+  meas tran vh1 find v(vh) at=184n
+  meas tran top2 find v(vtop) at=304n
+  meas tran top3 find v(vtop) at=319n
   * A low CMP reads a few nV either side of zero.
   if level lt -0.5
     echo "error: CMP level was not measured"

@@ -472,7 +472,8 @@ attempt      what was tried                               t_settle_ns  residue_l
 
 All three are ``settle`` at slow_cold with the extracted array (attempts 2
 and 3 in a scratch copy of the netlist, attempt 2 again with ``signoff sim``).
-The B8 PMOS is now 3.6 um, twice the usual ratio to its NMOS. VTOP still
+The B8 PMOS was then 3.6 um, twice the usual ratio to its NMOS. The memory
+fix below widened it to 5.4 um, B9's ratio. VTOP still
 dips after the second step, but only to 0.524 V, above VH, and t_vtop_vh_ns
 is 14.2 ns. The step pair judges
 the bit-8 decision alone. The same race between a falling bit's NMOS and the
@@ -671,3 +672,109 @@ inputs with ``alterparam`` and ``reset``, and the same step run on its own
 finished. The inputs are now set with ``alter`` on the sources, which keeps
 the parsed circuit, and every corner finishes with the same figures as the
 runs that did.
+
+Comparator offset with the offset storage
+-----------------------------------------
+
+The offset deck now holds dac_reset, so the pedestal left by the replica and
+its mismatch are in the figure, and it searches in eight steps (31 uV). The
+project row ``offset`` judges its sigma over 30 seeds at typ, slow_cold and
+fast_hot against 0.5 LSB, and we designed to 0.38 LSB. On the comparator as
+it stood the deck gave 0.864 LSB at typ (30 seeds) and 1.51 LSB at fast_hot
+(10 seeds). We then switched the kit's mismatch off on every device but one
+group, in dev copies of the netlists (typ, 20 seeds):
+
+============================ =============== ==================
+mismatch on                  typ (20 seeds)  fast_hot (10 seeds)
+============================ =============== ==================
+preamp pair                  0.736           0.60
+latch                        0.296           0.73
+preamp rppd loads            0.129           not run
+dac_reset (pedestal)         0.069           not run
+============================ =============== ==================
+
+The pair's own 0.39 mV of threshold mismatch is joined by its length
+mismatch, which the kit draws once per instance (2 nm, so 0.4 % at
+L = 0.5 um) and which does not shrink with area. A dev deck of the latch
+alone, inputs driven through 500 ohm, gave an input offset of 2.30 mV at typ
+and 3.74 mV at fast_hot (20 seeds). At fast_hot its NMOS regenerating pair
+alone gave 3.39 mV, its reset devices and tail 2.15 mV, its input pair
+1.38 mV and its PMOS regenerating pair 0.98 mV. Divided by a preamp gain of 8
+at fast_hot, the latch alone was over the budget.
+
+======= ========================================================= ======================================= ==========
+attempt what was tried                                            sigma (LSB)                             status
+======= ========================================================= ======================================= ==========
+8       CH 57.7 um (5.0 pF, near VTOP's), replica 3.8 um, the     1.21 at fast_hot (10 seeds)             missed
+        memory fix's equaliser
+9       offset storage at the latch inputs behind the one-stage   0.44 at typ, 1.11 at fast_hot (10       missed
+        preamp, inputs reset to VCM                               seeds), 1.19 with thick-oxide switches
+10      latch resized: NMOS regenerating pair 4/1 um, reset       latch alone 2.54 and 2.21 mV at         missed
+        devices 1/0.5 um                                          fast_hot; latch_speed 26.9 and 27.4 ns
+                                                                  at slow_hot, two wrong decisions
+11      two preamp stages inside the storage, equaliser on both   0.079 typ, 0.18 fast_hot, 0.19          missed
+        stages' outputs                                           slow_cold with a mean of +0.46 (10
+                                                                  seeds)
+12      storage between the stages, second stage driving the      memory 0.5 at slow_hot, search out of   missed
+        latch                                                     its window at slow_cold
+13      two stages inside the storage, latch inputs reset to a    0.124 typ, 0.098 slow_cold, 0.292       met
+        local 0.4 V, equaliser on the first stage only, CLKC      fast_hot (30 seeds)
+        pulse in cycle 2
+======= ========================================================= ======================================= ==========
+
+Every figure is from ``signoff sim`` of the offset deck (attempt 10 of a dev
+latch deck and latch_speed) on schematic blocks with the extracted array.
+Attempt 8 lowered cratio from 1.31 to 1.22 at typ and left the pair and the
+latch as they were. In attempt 9 the storage removed the pair and its loads,
+but the latch was divided by one stage's gain and by the coupling ratio, and
+fast_hot got worse. Attempt 10 showed that the latch cannot be made quiet
+enough on its own and stay fast. Attempt 11 met the sigma, but the mean at
+slow_cold sat 0.34 LSB above the nominal offset. The second stage's outputs
+rest at the stored offset times its gain (tens of mV), and the equaliser
+shorted them after every decision, so at the next decision they had not
+returned. The same circuit without the equaliser gave 0.05 LSB at slow_cold.
+In attempt 12 the coupling caps loaded the first stage during RST (about
+24 ns), and the NMOS reset switch at VCM had only 0.63 V of gate drive at
+slow_cold, so the stored value was not settled when RST fell.
+
+Attempt 13 is the design in ``ip/preamp.spice`` (``doc/comparator.rst``).
+The first stage's offset times both gains rests on the second stage's
+outputs, the storage caps hold it, and the equaliser shorts only the first
+stage, whose resting difference is that offset times its gain alone (a few
+mV). The row has about 0.21 LSB of margin at its worst corner, fast_hot.
+
+The two-stage preamp and its first runs
+---------------------------------------
+
+The way to attempt 13 met several failures. Each was found with
+``signoff sim`` on schematic blocks with the extracted array.
+
+* The memory deck's first decisions went the wrong way at four corners. The
+  MSB plates float from SMP falling until cycle 3 and leave VTOP about 30 LSB
+  below VH, which drives both stages into their limits, and the first
+  decision had no equaliser before it. The logic now raises CLKC in the low
+  half of cycle 2 as well. That decision is never read, and its falling edge
+  starts the equaliser as the first trial is driven.
+* With a second stage of 64/0.5 um, memory was 0.22 LSB at slow_hot. The
+  second stage's gate and Miller capacitance loaded the first stage, which
+  then recovered with about 17 ns instead of 8 ns. At 32/0.5 um it gave
+  0.031 LSB.
+* At slow_cold memory was 0.094 LSB, because the DAC still moved when the
+  equaliser let go. The equaliser's delay resistor went from 385 to 520 um,
+  so it now lasts 11.6 to 15.2 ns, and memory fell to 0.031 LSB.
+* Resetting the latch inputs to VCM drew the second stage's swings during
+  tracking from VCM's 1 kohm, and track at slow_cold fell from -0.20 to
+  -0.30 LSB against its 0.25 LSB row. The inputs are now reset to VB, a
+  local level of 5 uA in rppd with a MIM cap, and track gave -0.20 LSB.
+* With VB at 0.475 V, latch_speed took 19.7 ns at slow_cold. At 0.4 V it
+  takes 12.2 ns.
+* One offset sample at slow_cold stopped in its operating point, because the
+  latch inputs float while RST is low. The deck now sets them with ``.ic``
+  and no longer runs an ``op`` of its own.
+* The memory deck stopped with "timestep too small" in the latch at
+  fast_cold on one search step, with a 0.5 ns step limit as well as with
+  none. It now runs with 0.25 ns, and every corner finishes.
+
+The preamp now draws about 54 uA at typ with IBIAS, where the plan's budget
+gave it 30 uA, and the power row is still far from its limit.
+

@@ -1,4 +1,4 @@
-* Plasar comparator latch: PMOS-input StrongARM, NOR SR latch, output buffer, preamp output equaliser
+* Plasar comparator latch: PMOS-input StrongARM, NOR SR latch, output buffer
 .subckt latch INP INN CLKC CMP VDD VSS
 
 * clock phase for the tail and the reset switches
@@ -6,12 +6,14 @@ XMCP CLKB CLKC VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2
 XMCN CLKB CLKC VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * tail
-* A weak tail keeps the pair's turn-on kick off the 50 kohm preamp outputs,
-* which otherwise flips small decisions at fast_hot.
+* A weak tail keeps the pair's turn-on kick small on the preamp's outputs,
+* which sit behind 0.25 pF coupling caps; with the earlier 50 kohm resistive
+* outputs a stronger tail flipped small decisions at fast_hot.
 XMT TS CLKB VDD VDD sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* input pair, PMOS because the preamp output sits near 0.5 V
-* W L of 6 um2 holds the pair near 1.3 mV sigma, 0.15 LSB at the input over A.
+* input pair, PMOS because the preamp's outputs rest near 0.4 V
+* W L of 6 um2 holds the pair near 2.3 mV sigma at typ, which the preamp's
+* two stages divide down to a small part of the offset budget.
 XM1 XA INP TS VDD sg13_lv_pmos w=3u l=2u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XM2 XB INN TS VDD sg13_lv_pmos w=3u l=2u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 

@@ -36,6 +36,12 @@ XM3 OUT2N OUT1P TAIL2 TAIL2 sg13_lv_pmos w=32u l=0.5u ng=4 as=6.72p ad=6.08p ps=
 XM4 OUT2P OUT1N TAIL2 TAIL2 sg13_lv_pmos w=32u l=0.5u ng=4 as=6.72p ad=6.08p ps=37.68u pd=33.52u
 XR3 OUT2P VSS VSS rppd w=1u l=116u b=0
 XR4 OUT2N VSS VSS rppd w=1u l=116u b=0
+* second stage clamp
+* Without it a run of saturated decisions of one sign swung OUT2P/OUT2N so
+* far that the coupled latch inputs dipped to -0.12 V at fast_hot, the
+* storage switch leaked, and the next decisions moved by 0.2 LSB.
+XMC3 OUT2P OUT2P OUT2N VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMC4 OUT2N OUT2N OUT2P VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * output offset storage
 * While RST is high VTOP and VH sit at VCM, so both stages show only their
@@ -79,7 +85,25 @@ XMN2 EQ DD EQM VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMN3 EQ CLKC VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMN4 EQ DD VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* switches across the stages' outputs
+* equaliser at the start of RST
+* EQR is high from RST rising until RD, RST through about 135 kohm on
+* 580 fF, crosses the inverter threshold: 56 to 86 ns over the corners.
+* The sampling edge kicks the first stage into its limit, and at the slow
+* corners the stored offset had not settled from there by the end of RST,
+* which left 0.13 LSB that depended on the last trial (see doc/notes).
+* Longer (24 um) released too late at slow_hot.
+XMR1 RSTB RST VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMR2 RSTB RST VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XRR RST RD VSS rppd w=1u l=520u b=0
+XCR RD VSS cap_cmim w=19.7u l=19.7u
+* EQR = NOR(RSTB, RD)
+XMR3 EQRM RSTB VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMR4 EQR RD EQRM VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMR5 EQR RSTB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMR6 EQR RD VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* switches across the first stage's outputs, one for each equaliser
 XMQ1 OUT1P EQ OUT1N VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMQ2 OUT1P EQR OUT1N VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends preamp

@@ -85,29 +85,57 @@ def figures(values, names, what):
 
 FRONT_END = {
     "comparator_noise_lsb": ("comp", "noise_lsb"),
-    "comparator_offset_lsb": ("offset", "comparator_offset_lsb"),
     "sample_offset_lsb": ("sample_offset", "offset_lsb"),
     "memory_shift_high_lsb": ("memory", "shift_high_lsb"),
     "memory_shift_low_lsb": ("memory", "shift_low_lsb"),
     "memory_overdrive_high_lsb": ("memory", "overdrive_high_lsb"),
     "memory_overdrive_low_lsb": ("memory", "overdrive_low_lsb"),
+    "front_offset_high_lsb": ("memory", "offset_high_lsb"),
+    "front_offset_low_lsb": ("memory", "offset_low_lsb"),
 }
 MEMORY = tuple(name for name in FRONT_END if name.startswith("memory_"))
+# The nominal comparator offset is taken where the comparator works: the
+# memory deck's thresholds after a small trial (front_offset_*) hold the
+# sampled input's offset and the comparator's together, on the converter's
+# own front end. The comparator's part is their mean less the sample offset.
+# The offset deck's nominal reading differed from it by up to 0.11 LSB at
+# the slow corners (doc/model.rst), so that deck gives the sigma alone.
+DERIVED = {
+    "comparator_offset_lsb": ("front_offset_high_lsb", "front_offset_low_lsb", "sample_offset_lsb"),
+}
 # The offset deck's own figure holds the pedestal left by the replica, whose
-# mismatch belongs in the sigma. Its nominal part is in sample_offset already,
-# so the nominal comparator offset is printed without it.
+# mismatch belongs in the sigma.
 OFFSET_SIGMA = ("offset", "offset_lsb")
 DECKS = ROOT / "benches"
 
 
-def front_end(header, netlist, folder, ngspice="ngspice", wanted=tuple(FRONT_END), decks=DECKS):
+def comparator_offset(front):
+    """The comparator's nominal offset in LSB: a decision keeps its trial bit
+    once the held input reaches the DAC level less this offset.
+
+    A threshold after a small trial lies at the code plus the front end's
+    offset, which is minus the comparator's and the sample offset together.
+    """
+    in_situ = (front["front_offset_high_lsb"] + front["front_offset_low_lsb"]) / 2
+    return -in_situ - front["sample_offset_lsb"]
+
+
+def front_end(header, netlist, folder, ngspice="ngspice", wanted=tuple(FRONT_END) + tuple(DERIVED), decks=DECKS):
     """Comparator noise, offset and memory and the sampled input's offset, all in LSB at the converter input.
 
     Each deck runs once, however many of its figures are wanted.
     """
     folder = pathlib.Path(folder)
-    by_bench = {}
+    unknown = [figure for figure in wanted if figure not in FRONT_END and figure not in DERIVED]
+    if unknown:
+        raise SimulationError(f"no deck gives {', '.join(unknown)}")
+    needed = []
     for figure in wanted:
+        for name in DERIVED.get(figure, (figure,)):
+            if name not in needed:
+                needed.append(name)
+    by_bench = {}
+    for figure in needed:
         bench, name = FRONT_END[figure]
         by_bench.setdefault(bench, []).append((figure, name))
     found = {}
@@ -115,6 +143,8 @@ def front_end(header, netlist, folder, ngspice="ngspice", wanted=tuple(FRONT_END
         text = bench_deck(pathlib.Path(decks) / f"{bench}.sp", header, netlist)
         values = figures(run(bench, text, folder / bench, ngspice), [name for _, name in pairs], f"the {bench} deck")
         found.update({figure: values[name] for figure, name in pairs})
+    if "comparator_offset_lsb" in wanted:
+        found["comparator_offset_lsb"] = comparator_offset(found)
     return found
 
 

@@ -46,16 +46,52 @@ def test_each_deck_runs_once(tmp_path, monkeypatch):
     def run(name, text, folder, ngspice="ngspice"):
         runs.append(name)
         return {"shift_high_lsb": 0.1, "shift_low_lsb": 0.2, "overdrive_high_lsb": -200.0,
-                "overdrive_low_lsb": 200.0, "offset_lsb": 0.2, "comparator_offset_lsb": 0.3}
+                "overdrive_low_lsb": 200.0, "offset_high_lsb": 0.1, "offset_low_lsb": 0.3,
+                "offset_lsb": -0.12}
 
     monkeypatch.setattr(spice, "run", run)
     decks = tmp_path / "decks"
     decks.mkdir()
     for deck in (CASES / "memory_decks" / "good" / "memory.sp", CASES / "offset_decks" / "offset.sp"):
         (decks / deck.name).write_text(deck.read_text())
+    (decks / "sample_offset.sp").write_text((CASES / "offset_decks" / "offset.sp").read_text())
     found = spice.front_end(HEADER, NETLIST, tmp_path, wanted=("comparator_offset_lsb", *spice.MEMORY), decks=decks)
-    assert runs == ["offset", "memory"]
-    assert found["memory_overdrive_low_lsb"] == 200.0 and found["comparator_offset_lsb"] == 0.3
+    # The nominal offset comes from the memory deck's small trials, not the offset deck.
+    assert runs == ["memory", "sample_offset"]
+    assert found["memory_overdrive_low_lsb"] == 200.0
+    assert found["comparator_offset_lsb"] == pytest.approx(-0.2 + 0.12, abs=1e-12)
+
+
+# The comparator's nominal offset from the front end's small trials
+
+@pytest.mark.parametrize("high, low", [(0.1, 0.3), (0.3, 0.1)])
+def test_comparator_offset_is_the_small_trials_less_the_sample_offset(high, low):
+    front = {"front_offset_high_lsb": high, "front_offset_low_lsb": low, "sample_offset_lsb": -0.12}
+    assert spice.comparator_offset(front) == pytest.approx(-0.08, abs=1e-12)
+    front["sample_offset_lsb"] = 0.12
+    assert spice.comparator_offset(front) == pytest.approx(-0.32, abs=1e-12)
+
+
+def test_model_transition_lies_at_the_small_trial_threshold():
+    # The model's transition is the code plus the mean small-trial offset,
+    # whatever the split between sample and comparator.
+    from model import agree
+    from model import array as dac
+    for sample in (-0.3, 0.0, 0.2):
+        front = {"front_offset_high_lsb": 0.05, "front_offset_low_lsb": 0.15, "sample_offset_lsb": sample}
+        front["comparator_offset_lsb"] = spice.comparator_offset(front)
+        assert agree.predicted_lsb(dac.ideal(), front, 0.9) == pytest.approx(512.1, abs=1e-9)
+
+
+def test_memory_deck_without_small_trial_offsets_fails(tmp_path):
+    with pytest.raises(spice.SimulationError, match="did not print offset_high_lsb"):
+        spice.front_end(HEADER, NETLIST, tmp_path, wanted=("front_offset_high_lsb",),
+                        decks=CASES / "memory_decks" / "good")
+
+
+def test_unknown_figure_fails(tmp_path):
+    with pytest.raises(spice.SimulationError, match="no deck gives comparator_gain"):
+        spice.front_end(HEADER, NETLIST, tmp_path, wanted=("comparator_gain",), decks=CASES / "memory_decks" / "good")
 
 
 # Mismatch samples from the corner's nominal header
