@@ -87,6 +87,12 @@ VINU vinus 0 0.6
 RINU vinus vinu 10
 CBU bu 0 1p
 
+* starting levels for the operating point of each case: RST is high at 0 ns,
+* so the latch inputs sit at the preamp's VB and the top plates at VCM.
+* Without them the fifth case's operating point failed at slow_cold, even
+* through ngspice's transient fallback.
+.ic v(outp)=0.4 v(outn)=0.4 v(vtop)=0.45 v(vx)=0.45 v(vh)=0.45
+
 .tran 0.1n 3095n
 .control
 save v(vtop) v(vx) v(vh) v(vcm) v(vdd) v(rst) v(xrst.gate) v(xrst.top) v(xrst.bot) v(xrst.mid) v(xrst.pgate) v(xrst.rstb)

@@ -43,7 +43,8 @@ carry_trace   every carry of bits 9 to 6, max           no row                  
               difference                                                                every corner
 flow          setup_slack_ns, hold_slack_ns,            flow_setup, flow_hold,          none (own slow and fast
               route_violations                          flow_route                      Liberty corners)
-offset        offset_lsb                                no row (model runs 12 seeds)    dev runs, 30 seeds at typ
+offset        offset_lsb, pedestal_lsb,                 offset (sigma of offset_lsb)    typ, slow_cold, fast_hot,
+              comparator_offset_lsb                                                     30 seeds each
 array_dnl     dnl_worst_lsb and every carry             array_dnl (dac_array)           typ, slow_cold, fast_hot
 caps          Cj, Cs, C_TX, Cp,MSB, Cp,LSB, C_L         bridge_trim (dac_array)         typ (printed at all three)
 layout_rules  violations                                layout_rules (dac_array)        none (geometry)
@@ -58,8 +59,8 @@ boot_stress) load each block with its real next stage, as the converter
 does. VTOP and VH carry the ``preamp`` with IBIAS from a 10 uA sink and
 10 Mohm, the preamp carries the ``latch``, CMP carries 10 fF, and VTOP, VH
 and the preamp outputs carry the wire estimates of ``plasar_core``. CLKC comes from a kit
-buffer and is high in the second half of every cycle from cycle 3 on, as
-the logic drives it, and each testbench counts its cycles from RST falling
+buffer and is high in the second half of every cycle from cycle 2 on, as
+the logic drives it (the decision of cycle 2 is never read), and each testbench counts its cycles from RST falling
 at the rising edge of cycle 2. Readings of VTOP and VH are taken just
 before CLKC rises, where the comparator decides. The reset, leak and track
 readings all come before the first decision. sample_offset reads after
@@ -147,6 +148,27 @@ carry_trace   every corner, 75 searches (estimate)             about 16,000
 
 The memory figure is the CPU time of ``signoff sim`` runs at each corner,
 eight transient runs of four front ends and comparators each.
+
+Issue 11 added the offset row and changed what the model benches read. The
+times below are wall times of single ``signoff sim`` runs (one thread each)
+on a machine that ran 4 to 8 other ngspice runs at once, so they are close
+to, and somewhat above, one core's CPU time.
+
+============= ================================================ ===================
+bench         corner                                           seconds a run
+============= ================================================ ===================
+offset        fast_hot, one seed (eight search steps)          45 to 49
+offset        the row: 30 seeds at three corners               about 4,000 in all
+memory        typ                                              about 305
+agree         every corner: the memory deck added              about 230 to 305
+agree_256     slow_hot, slow_cold (search points alone)        263 to 290
+agree_384     slow_hot, slow_cold (search points alone)        276 to 304
+============= ================================================ ===================
+
+The agree bench at 512 now runs the memory deck for the model's nominal
+offset (``doc/model.rst``), which adds about 1,300 s of CPU over the five
+corners, and the offset row adds about 4,000 s. The model bench no longer
+runs the offset deck for its nominal figure, only its twelve seeds.
 
 The conv runs are about 30 % longer than in the first cut, because the
 extracted array carries every wiring capacitance as its own element. The

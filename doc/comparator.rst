@@ -1,12 +1,14 @@
 Comparator
 ==========
 
-The comparator is a resistively loaded PMOS preamplifier (``ip/preamp.spice``)
-followed by a PMOS-input StrongARM latch with a NOR SR latch and an output
-buffer (``ip/latch.spice``). The preamplifier compares VTOP (INP) with the
-replica hold node VH (INN). CMP is high when VTOP is above VH. The latch
-evaluates while CLKC is high and resets while it is low, and the SR latch
-holds CMP through the reset phase.
+The comparator is a two-stage PMOS preamplifier with resistive loads and
+output offset storage (``ip/preamp.spice``), followed by a PMOS-input
+StrongARM latch with a NOR SR latch and an output buffer
+(``ip/latch.spice``). The preamplifier compares VTOP (INP) with the replica
+hold node VH (INN). CMP is high when VTOP is above VH. The latch evaluates
+while CLKC is high and resets while it is low, and the SR latch holds CMP
+through the reset phase. While RST is high the preamp stores its own offset,
+and it keeps it until the next RST.
 
 Ports
 -----
@@ -14,65 +16,105 @@ Ports
 ======== ============================================ ==========================================
 cell     ports, in order                              notes
 ======== ============================================ ==========================================
-preamp   INP INN OUTP OUTN IBIAS VDD VSS              OUTP rises with INP; IBIAS is a diode-connected PMOS to VDD, the bench draws 10 uA
+preamp   INP INN OUTP OUTN IBIAS CLKC RST VDD VSS     OUTP rises with INP; IBIAS is a diode-connected PMOS to VDD, the bench draws 10 uA; CLKC and RST as the logic drives the latch and dac_reset
 latch    INP INN CLKC CMP VDD VSS                     INP on the preamp's OUTP; CMP is rail to rail and drives the logic bridge plus about 10 fF
 ======== ============================================ ==========================================
+
+The preamp gained CLKC and RST in issue 11. The plan's port list in the
+architecture names the preamp without them (see the closing note of the
+issue).
 
 Preamplifier
 ------------
 
-The input pair is two PMOS of W/L = 128/0.5 um (16 fingers of 8 um) in their
-own n-well tied to the tail. The first cut used L = 1 um for 128 um2 of gate
-area, but the pair's gate capacitance then loaded VTOP and coupled VH to VTOP
-enough to put the noise figure over its row at fast_hot (see the noise
-estimate below). At L = 0.5 um the area is 64 um2, and with W/L of 256 the
-tail keeps its headroom. Note that the kit models a single finger much wider
-than 10 um with a far higher threshold (0.69 V instead of 0.44 V at slow_cold
-for W/L = 100), so every wide device is split into fingers of 5 to 8 um.
+First stage. The input pair is two PMOS of W/L = 128/0.5 um (16 fingers of
+8 um) in their own n-well tied to the tail, sized for noise and for its gate
+load on VTOP and VH. Its offset no longer needs area, because it is stored.
+The tail mirrors IBIAS by 15/8 (18.75 uA) from a diode of 8 fingers of
+5/1 um. The loads are rppd resistors of 1 x 163 um (about 43 kohm), so the
+outputs OUT1P/OUT1N sit near 0.4 V, low enough for the second stage's tail
+at slow_cold. Note that the kit models a single finger much wider than 10 um
+with a far higher threshold (0.69 V instead of 0.44 V at slow_cold for
+W/L = 100), so every wide device is split into fingers of 5 to 8 um.
 
-The tail mirrors IBIAS by 15/8 (18.75 uA) from a diode of 8 fingers of 5/1 um.
-The loads are rppd resistors of 1 x 190 um (about 49 kohm), so the outputs sit
-near 0.46 V at typical. The gain is A = (gm/ID) x VOUT, so a higher gain would
-need a higher output level, which the pair cannot take at fast_hot.
+Second stage. A PMOS pair of 32/0.5 um (4 fingers) with a 20 uA tail, in its
+own n-well, and rppd loads of 1 x 116 um (about 30 kohm), so OUT2P/OUT2N
+sit near 0.3 V. The low level leaves room for the first stage's offset times
+both gains while it is stored. A pair of 64/0.5 um loaded the first stage
+enough to slow its recovery from 8 to 17 ns and gave 0.22 LSB of memory at
+slow_hot.
 
-The load per side is about 80 fF without extra capacitors: drain junctions of
-the pair, the resistor and the latch gate. An AC run of the preamp alone
-(36 MHz bandwidth at slow_hot) gives A x C_L of about 0.75 pF there, with a time
-constant near 4 ns. We did not add MIM load, because a
-larger time constant would leave a preamp that does not recover within the half
-cycle after a large DAC step.
+Clamps. Each stage has two NMOS diodes of 1/0.5 um across its outputs. They
+are off near balance. The first stage's clamp keeps a full-scale MSB step
+from putting the whole tail into one load (0.97 V at slow_cold and 1.32 V
+without it, and over 30 ns to recover). The second stage's clamp came from
+the review of this comparator (P1 below): without it a run of saturated
+decisions of one sign swung the second stage so far that the coupled latch
+inputs dipped to -0.12 V at fast_hot, the storage switch leaked, and the
+next decisions moved by about 0.2 LSB.
+
+Offset storage. Two cap_cmim of 16 x 16 um (387 fF at typ) couple the
+second stage's outputs to the latch inputs OUTP/OUTN. While RST is high
+VTOP and VH both sit at VCM, so the two stages show only their own offset,
+and two NMOS of 2/0.13 um hold the latch side at VB. When RST falls the caps
+keep that offset, and the latch sees the input's change since then times
+both gains. The latch's own offset is divided by both gains and the coupling
+ratio. VB is a local level, 5 uA (a mirror of 20/1 um) into an rppd of
+1 x 310 um with a 20 x 20 um cap_cmim: about 0.4 V, where the latch's PMOS
+pair decides 0.42 mV within 13 ns at the slow corners. With the inputs reset
+to VCM the stages' swings during tracking were drawn from VCM's 1 kohm and
+track fell to -0.30 LSB at slow_cold, and with VB at 0.475 V latch_speed
+took 19.7 ns at slow_cold.
+
+Equaliser after each decision. XMQ1 (NMOS 1/0.13 um) shorts the first
+stage's outputs from CLKC falling until DN, CLKC inverted and delayed by an
+rppd of 1 x 520 um (about 135 kohm) on a 9.8 x 9.8 um cap_cmim (146 fF),
+crosses an inverter's threshold: 11.6 to 15.2 ns over the corners. A NOR of
+CLKC and the delayed clock drives the switch, so it is always off while CLKC
+is high. Each new trial moves the DAC in the first half of the cycle and
+drives both stages into their clamps. Shorted, the first stage instead starts
+from its balance once the DAC has settled. The second stage is left free,
+because its outputs rest at the stored offset times its gain (tens of mV),
+and shorting them after every decision put 0.34 LSB of mean offset on the
+decisions at slow_cold (attempt 11 in ``doc/notes.rst``).
+
+Equaliser at the start of RST. XMQ2, the same switch, shorts the first
+stage's outputs from RST rising for 56 to 86 ns over the corners (RST
+through the same rppd on a 19.7 x 19.7 um cap_cmim, 585 fF, into a NOR with
+RST inverted). The sampling edge before it kicks the first stage into its
+clamp, and at the slow corners the stored offset had not settled from there
+when RST fell, so the stored value depended on the last trial of the
+conversion before by up to 0.13 LSB (P3 below). With a 24 um cap the pulse
+lasted 75 to 115 ns, too close to RST falling at slow_hot.
+
+The first decision of a conversion. The logic raises CLKC in the low half of
+cycle 2 as well (``doc/logic.rst``). That decision is never read, and its
+falling edge starts the equaliser while the first trial is driven. Without
+it the floating MSB plates left VTOP about 30 LSB below VH before cycle 3,
+and the bit-9 decision went the wrong way at four corners in the memory
+deck.
 
 Latch
 -----
 
-The preamp output sits at 0.42 to 0.51 V, where an NMOS pair at slow_cold
+The preamp's outputs rest near 0.4 V (VB), where an NMOS pair at slow_cold
 (VT near 0.5 V) would barely conduct, so the latch uses a PMOS pair (3/2 um,
 6 um2) with a PMOS tail on the inverted clock. During reset the O and X nodes
 are pulled to VSS. Regeneration uses PMOS 2/0.5 um and NMOS 2/0.5 um pairs.
 Each O node carries a 2.5 x 2.5 um cap_cmim (about 10 fF), which lengthens the
 integration window and lowers the latch's share of the noise. OB rises when
 the latch INP is above INN and sets the SR latch, so CMP follows the preamp's
-INP.
+INP. The latch's equaliser of the memory fix moved into the preamp, on the
+first stage's outputs.
 
-The latch also holds the preamp's equaliser. An NMOS switch of 1/0.13 um
-(XMEQ) shorts the latch inputs, that is the preamp outputs, from CLKC falling
-until CLKB, delayed by an rppd resistor of about 100 kohm and a 145 fF
-cap_cmim, crosses an inverter's threshold. A NOR of CLKC and the delayed
-clock drives the switch, so it is on for 9.3 ns (fast_cold) to 12.5 ns
-(slow_cold) in a dev copy of the latch_speed deck, and always off while CLKC
-is high. Each new trial moves the DAC in the first half of the cycle and
-drives the preamp into its clamp, from which it recovers with a time
-constant of about 5.5 ns. Shorted, it instead
-starts from its balance once the DAC has settled and has at least 18 ns to
-build the residue up before the latch decides. At the operating point (CLKC
-low) the delayed clock is high and the switch is off, so the noise estimate
-sees the preamp as before.
+The tail is weak on purpose (1/0.5 um). With a 4/0.13 um tail the turn-on
+charge of the latch pair kicked the earlier 50 kohm preamp outputs by a few
+mV differentially, and a -0.42 mV decision at fast_hot came out wrong.
 
-The tail is weak on purpose (1/0.5 um). With a 4/0.13 um tail the turn-on charge
-of the latch pair kicked the 50 kohm preamp outputs by a few mV differentially,
-and a -0.42 mV decision at fast_hot came out wrong. The same kick is common mode
-at the 100 to 200 mV level and recovers with the preamp's time constant before
-the next decision.
+A dev deck of the latch alone, inputs driven through 500 ohm, gave an input
+offset sigma of 2.30 mV at typ and 3.74 mV at fast_hot (20 seeds), which the
+one-stage preamp (gain 8 at fast_hot) could not divide below the budget. With
+two stages it is a small share (see Offset).
 
 Noise estimate
 --------------
@@ -82,87 +124,123 @@ follows the method of review finding R8. The sampling plates of the DAC (B9 to
 B4 and BX) are driven by the noise input source, so the preamp's output noise
 divided by the gain from that source is already referred to the converter
 input. The referral therefore contains every capacitor in the deck. The deck
-prints it as ``cratio`` (the plate voltage over VTOP - VH), which is 1.23 to
-1.37 rather than 65/64. Most of the excess is the pair's gate
-capacitance on VTOP, and the rest is VH following VTOP through the pair's gate
-capacitance and the tail. With the 128/1 um pair VH moved by about 19 % of
-VTOP with CH = 2.4 pF, and the shorter pair lowers that.
+prints it as ``cratio`` (the plate voltage over VTOP - VH). Most of the excess
+over 65/64 is the pair's gate capacitance on VTOP, and the rest is VH
+following VTOP through the pair's gate capacitance and the tail. CH at 5.0 pF,
+near VTOP's capacitance, lowered cratio from 1.31 to 1.22 at typ.
 
-The floating nodes are biased through 10 Mohm resistors with ``noisy=0``, so
-the bias adds no noise. The latch resets during .noise, which is the state in
-which the preamp output is held before a decision. We checked that rppd makes
-noise in .noise (an rppd alone on 75 fF integrates to 0.220 mV against 0.236 mV
-for kT/C).
+The deck holds dac_reset with RST low, and the latch side of the storage caps
+is biased from VB through 10 Mohm with ``noisy=0``. The floating nodes are
+biased through 10 Mohm resistors with ``noisy=0`` too, so the bias adds no
+noise. The figure has three parts, added as root-sum-square:
 
-The latch's share is taken from a second copy of the latch, held at the start
-of evaluation (clock high, X and O nodes forced to VSS, inputs at the preamp
-output level). Its white input noise density is integrated over a band of
-1/(2 T), where T is the time from the CLKC edge until an O node reaches 0.2 V
-in a short transient of the loaded comparator. That threshold lies below the
-NMOS threshold at every corner, so T is short and the estimate is on the high
-side. The two parts add as root-sum-square.
+- ``preamp_lsb``: the latch inputs' noise over the gain from the plates, with
+  the storage open (RST low).
+- ``stored_lsb``: the noise that the storage caps freeze when RST falls. A
+  second .noise run with RST high reads the voltage across the caps (a
+  behavioural probe), referred through the gain to the second stage's
+  outputs, because the latch sees that held error and the signal through the
+  same coupling caps.
+- ``latch_lsb``: the white input noise density of a second copy of the latch,
+  held at the start of evaluation (clock high, X and O nodes forced to VSS,
+  inputs at the preamp output level), over a band of 1/(2 T), where T is the
+  time from the CLKC edge until an O node reaches 0.2 V in a short transient
+  of the loaded comparator, referred through the preamp's gain.
 
 The output noise does not roll off cleanly above 1 GHz, so ``noise_lsb`` takes
-the figure at 10 GHz, which is 3 to 4 % above the one at 1 GHz.
+the figure at 10 GHz, and ``noise_band_pct`` prints how far it is above the
+one at 1 GHz.
+
+The preamp's noise at the latch inputs is referred through the AC gain at
+1 MHz. The review of this comparator (P2) estimated that the gain the
+decision sees in the integration window is lower, so that the figure reads
+15 to 20 % low (about 0.18 LSB rather than 0.15 at fast_hot). That is still
+inside the 0.25 LSB row, and the deck is not changed: a transient gain would
+have to be taken at each corner's decision time.
 
 Results
 -------
 
-Both tables come from ``signoff sim`` runs of the ``comp`` and
-``latch_speed`` decks on the schematic comparator with the equaliser. Before
-it, the same runs gave 0.223 LSB of noise and a decision time of 17.64 ns at
-the worst corners (fast_hot and slow_hot), so the switch's small load lowered
-the noise a little and the decision takes 0.2 to 0.3 ns longer.
+Both tables come from the full ``signoff run`` of issue 11 (its clean-clone
+CI run gives the same figures): the ``comp`` and ``latch_speed`` decks on the
+schematic comparator, with dac_reset and the extracted array in ``comp``.
 
-============ ========= ========== ====== ======== ======== ======== ============ ==========
-corner       gain A    I preamp   tail   cratio   preamp   latch    noise_lsb    noise_lsb
-             (>= 8)    uA (<= 30) mV     (1)      LSB      LSB      1 GHz        10 GHz
-                                  (>=80)                                         (<= 0.25)
-============ ========= ========== ====== ======== ======== ======== ============ ==========
-typ          11.79     29.02      293    1.31     0.134    0.057    0.141        0.146
-slow_hot     9.75      28.87      179    1.25     0.165    0.074    0.175        0.181
-slow_cold    15.47     28.03      106    1.34     0.102    0.032    0.104        0.107
-fast_hot     8.08      29.61      516    1.28     0.191    0.109    0.212        0.220
-fast_cold    13.35     29.39      437    1.39     0.115    0.050    0.121        0.126
-============ ========= ========== ====== ======== ======== ======== ============ ==========
+============ ====== ======== ====== ====== ====== ======== ======== ======== ========== ==========
+corner       gain   I preamp tail   tail 2 cratio preamp   stored   latch    noise_lsb  noise_band
+             A      uA       mV     mV            LSB      LSB      LSB      (<= 0.25)  %
+============ ====== ======== ====== ====== ====== ======== ======== ======== ========== ==========
+typ          59.5   54.4     293    287    1.21   0.081    0.057    0.010    0.099      0.45
+slow_hot     44.5   53.9     180    112    1.17   0.105    0.069    0.015    0.127      0.56
+slow_cold    99.0   52.3     106    99     1.22   0.058    0.040    0.005    0.071      0.27
+fast_hot     30.6   55.7     516    514    1.19   0.124    0.085    0.026    0.152      1.28
+fast_cold    72.9   55.4     437    478    1.25   0.066    0.048    0.008    0.082      0.43
+============ ====== ======== ====== ====== ====== ======== ======== ======== ========== ==========
 
-The tail column is the tail transistor's VSD minus its saturation voltage,
-with both inputs at 0.45 V. The figure at 10 GHz is at most 4 % above the one
-at 1 GHz at every corner, so the band of the .noise sweep does not set the
-result (review finding R8).
+The gain is from VTOP - VH to the latch inputs at 1 MHz, both stages and the
+coupling caps. The current is the preamp's with IBIAS. The tail columns are
+each tail transistor's VSD less its saturation voltage with both inputs at
+0.45 V; the first stage's is lowest at slow_cold (106 mV) and the second
+stage's (99 mV). Before issue 11 the one-stage preamp gave 0.220 LSB at
+fast_hot with a gain of 8.1 (clean-clone CI run of commit f76cb75).
 
 =========== ============ ============ ========
 corner      t_decide +   t_decide -   wrong
             ns (<= 20)   ns
 =========== ============ ============ ========
-typ         8.12         7.88         0
-slow_hot    17.96        17.59        0
-slow_cold   16.68        16.14        0
-fast_hot    6.28         6.15         0
-fast_cold   4.50         4.37         0
+typ         6.60         6.51         0
+slow_hot    12.94        12.75        0
+slow_cold   12.24        11.89        0
+fast_hot    5.48         5.44         0
+fast_cold   3.97         3.92         0
 =========== ============ ============ ========
 
-The latch_speed deck applies INP - INN = +0.42 mV, then
--0.42 mV around 0.45 V, and the time runs from CLKC at VDD/2 to CMP at VDD/2.
+The latch_speed deck stores the preamp's offset with both inputs at 0.45 V
+until 120 ns, then applies INP - INN = +0.42 mV, then -0.42 mV, with 5.0 pF
+on each input in place of VTOP and VH, and the time runs from CLKC at VDD/2
+to CMP at VDD/2. 0.42 mV at the preamp input is 0.5 to 0.6 LSB at the
+converter's input through cratio (0.56 at slow_hot, 0.60 with the
+one-stage preamp's cratio of 1.25), not half an LSB as the row once said
+(review finding M7).
 
 Offset
 ------
 
-``benches/offset.sp`` steps the sampling plates after the operating point, lets
-the comparator make two decisions on the same input and reads the second one.
-A 13-step binary search over plus or minus 4 mV at the converter input gives
-``offset_lsb``. Like the noise bench it includes the VH coupling. It has no
-row, and it was run with ``signoff sim`` at typ with the kit's mismatch models
-and seeds 1 to 30. With the present pair the sigma is 0.89 LSB against a
-budget of 0.5 LSB (0.70 LSB in an earlier run with the schematic array, whose
-different device count gives each seed other draws). Without mismatch the
-bench reads +0.17 LSB.
+``benches/offset.sp`` holds the extracted array with dac_reset, the preamp
+and the latch. RST is high from 51 to 176 ns, so the preamp stores its
+offset with VTOP and VH at VCM, then the sampling plates step by the search
+value at 186 ns, and the comparator makes two decisions on the same input,
+of which the second is read. An eight-step binary search over plus or minus
+4 mV at the converter input resolves 31 uV and gives ``offset_lsb``, which
+holds the pedestal left by the replica when RST falls. The deck also prints
+that pedestal (``pedestal_lsb``, the VTOP step less the VH step over the gain
+from the plates) and ``comparator_offset_lsb``, the search less the pedestal.
 
-With the latch's mismatch switched off (in a dev copy of the netlist), seeds 1
-to 30 gave 0.70 LSB, and with the preamp's switched off 0.37 LSB. The preamp
-pair is therefore the larger part, because its 0.39 mV reaches the converter
-input multiplied by cratio. The seven attempts on this budget are recorded in
-``doc/notes.rst``.
+The project row ``offset`` judges the sigma of ``offset_lsb`` over seeds 1
+to 30 of the kit's mismatch models at typ, slow_cold and fast_hot, against
+0.5 LSB, and the design target is 0.38 LSB (review finding N1).
+
+From the full ``signoff run`` of issue 11, seeds 1 to 30 at each corner,
+schematic comparator and dac_reset with the extracted array:
+
+=========== ============ ================= ==================== ===============
+corner      sigma of     range of          sigma without the    status
+            offset_lsb   offset_lsb        pedestal
+=========== ============ ================= ==================== ===============
+typ         0.118        -0.124 to 0.302   0.108                met (0.5)
+slow_cold   0.063        -0.053 to 0.196   0.047                met (0.5)
+fast_hot    0.305        -0.373 to 0.658   0.298                met (0.5)
+=========== ============ ================= ==================== ===============
+
+fast_hot, the corner of the lowest gain, stays under the 0.38 LSB target
+with 0.075 LSB to spare. The attempts that led here are in
+``doc/notes.rst``. Before them the deck
+gave 0.864 LSB at typ and 1.51 LSB at fast_hot. The latch was then the
+larger part at fast_hot (3.74 mV over a preamp gain of 8) and the pair the
+larger part at typ.
+
+The model bench runs the same deck with seeds 1 to 12 at its own corner for
+the model's offset sigma (review finding M6). The nominal offset of the
+model comes from the memory deck, not from this deck (``doc/model.rst``).
 
 Memory
 ------
@@ -172,10 +250,10 @@ A decision must not remember the trial before it (review finding M2).
 with its own supplies: the extracted array, dac_reset, the bootswitch,
 dac_drivers behind kit buffers, and the preamp and latch joined as in
 plasar_core. Each copy samples a DC input through the bootswitch with the
-cycle map's timing, drives a first trial code at cycle 3 and a second at
-cycle 4, and CMP is read at the end of cycle 4. A binary search of 8 steps on
-each input over 4 LSB either side of the second code finds the threshold of
-the second decision to 1/32 LSB.
+cycle map's timing, raises CLKC in cycle 2 as the logic does, drives a first
+trial code at cycle 3 and a second at cycle 4, and CMP is read at the end of
+cycle 4. A binary search of 8 steps on each input over 4 LSB either side of
+the second code finds the threshold of the second decision to 1/32 LSB.
 
 ====== ============ ============= ===================================================
 copy   first code   second code   first trial
@@ -197,39 +275,35 @@ code less the threshold. Because the threshold is found on the real VH and
 the real array, a shift holds the comparator's memory and whatever VTOP - VH
 has left to settle, together. ``offset_high_lsb`` and ``offset_low_lsb`` are
 the small-trial thresholds less their code, which hold the sampled input's
-offset and the comparator's own.
+offset and the comparator's own on the converter's front end; the model
+takes its nominal offset from them.
 
-The table comes from ``signoff sim`` runs of the deck on the extracted array
-without mismatch, after the driver change and the equaliser described in
-``doc/notes.rst``.
+The table comes from the full ``signoff run`` of issue 11, on the extracted
+array without mismatch.
 
 =========== ============ ============ =========== ============= ==============
 corner      shift_high   shift_low    memory      offset_high   offset_low
             LSB          LSB          LSB (0.1)   LSB           LSB
 =========== ============ ============ =========== ============= ==============
-typ         0            0            0           0.078         0.109
-slow_hot    0.031        -0.031       0.031       -0.047        0.047
-slow_cold   0.031        0.031        0.031       -0.109        -0.047
-fast_hot    0            0.031        0.031       0.391         0.422
-fast_cold   0            0            0           0.266         0.297
+typ         0            0            0           0.047         0.078
+slow_hot    0            0            0           0.047         0.078
+slow_cold   0            0.063        0.063       0.016         0.016
+fast_hot    0            0            0           0.109         0.141
+fast_cold   0            0            0           0.078         0.078
 =========== ============ ============ =========== ============= ==============
 
-The overdrives were +255.6 to +256.1 LSB and -224.0 to -224.5 LSB. At the
-resolution of the search the memory is one step at most. Before the change the
-same deck gave a memory of 0.59 LSB at typ, 2.09 at slow_hot, 2.00 at
-slow_cold, 0.125 at fast_hot and 0.094 at fast_cold, every shift negative
-(``signoff sim`` on the previous commit).
+The overdrives were +255.9 to +256.0 LSB and -224.1 LSB. At the resolution
+of the search (1/32 LSB) the memory is two steps at most.
+
+Before the memory fix (``doc/notes.rst``) the same deck gave a memory of
+0.59 LSB at typ, 2.09 at slow_hot, 2.00 at slow_cold, 0.125 at fast_hot and
+0.094 at fast_cold, every shift negative.
 
 Open points
 -----------
 
-- The offset sigma (0.89 LSB) is above its 0.5 LSB budget, mostly because
-  of the preamp pair through cratio. Neutralization met the budget but broke
-  the settle row (``doc/notes.rst``). A larger CH (near the 5.3 pF of VTOP) would lower cratio
-  and help both offset and noise. CH belongs to dac_reset.
-- The noise and offset decks use a cap_cmim for CH, as dac_reset does.
-- The bit-9 decision follows the sampling phase, not a CLKC falling edge, so
-  the equaliser does not act before it. In the memory deck's traces the
-  floating MSB plates left VTOP about 30 LSB below VH just before cycle 3, with
-  the preamp output 0.22 V off, and no row measures what the bit-9 decision
-  keeps of that.
+- The preamp draws about 54 uA with IBIAS at typ, where the plan's budget
+  gave it 30 uA. The power row is far from its limit (``doc/datasheet.rst``).
+- The noise figure's referral through the AC gain reads 15 to 20 % low by the
+  review's estimate (P2 above).
+- The comparator is not drawn yet; the next issue draws the front end.

@@ -6,8 +6,8 @@ power-management chip on IHP SG13G2. It reads rail voltages and sensor outputs
 from 0 to VREF = 0.9 V, so 1 LSB is 0.879 mV, and it runs from a 1.2 V supply
 and a 16 MHz clock. The input is sampled on the bottom plates of an uneven
 split-capacitor DAC of cap_cmim units (a 6-bit MSB bank and a 4-bit LSB bank
-joined by a 16/15 Co bridge). A resistively loaded preamplifier and a
-StrongARM latch compare the top plate with a replica hold node, and a small
+joined by a 16/15 Co bridge). A two-stage preamplifier with output offset
+storage and a StrongARM latch compare the top plate with a replica hold node, and a small
 SystemVerilog controller runs the binary search in 16 clock cycles. Offsets
 and errors are untrimmed.
 
@@ -135,7 +135,9 @@ release    rising  the first rising edge after release opens a precharge
                    top plates and VH are held at VCM, the LSB drivers are at
                    VREFN
 2          rising  RST low, which is the sampling instant
-2          falling SMP low
+2          falling SMP low; CLKC high until cycle 3 rises, a decision
+                   that is never read, whose end starts the preamp's
+                   equaliser
 3          rising  drivers on with the trial code 10 0000 0000
 3 to 12    falling CLKC high, the comparator decides bit 9 down to bit 0
 4 to 12    rising  the decided bit is kept (CMP low) or cleared (CMP high)
@@ -175,7 +177,7 @@ extracted from its layout with every other block as a schematic. Results that
 =========== ========================================================================================
 Run         What was run
 =========== ========================================================================================
-CI          ``.ci/run`` in a clean clone of commit f76cb75, the kit's corner models and three
+CI          ``.ci/run`` in a clean clone of issue 11's last commit, the kit's corner models and three
             fixed-seed mismatch samples a corner where a row asks for them (500 model instances,
             seed 20261224)
 =========== ========================================================================================
@@ -206,28 +208,28 @@ These are the specification's rows, as locked in ``signoff/plasar.limits.toml``.
    * - conv_corners
      - The same eight inputs, three mismatch samples a corner
      - at most 2 LSB
-     - 2 LSB
+     - 1 LSB
      - extracted array
-     - every corner (fast_hot, sample 1)
+     - every corner, at most 1 LSB in every sample
      - CI
    * - comp_noise
      - Comparator input-referred noise, rms, estimated from .noise
      - at most 0.25 LSB
-     - 0.223 LSB
+     - 0.152 LSB
      - extracted array
      - every corner (fast_hot)
      - CI
    * - settle
      - MSB transition at the top plate settled to 0.5 LSB
      - at most 30 ns
-     - 12.4 ns
+     - 13.15 ns
      - extracted array
      - slow_cold
      - CI
    * - power
      - Supply and reference current at 1 MS/s, logic as kit cells
      - at most 160 uA
-     - 54.6 uA
+     - 84.2 uA
      - extracted array
      - typ
      - CI
@@ -235,30 +237,30 @@ These are the specification's rows, as locked in ``signoff/plasar.limits.toml``.
      - Share of 500 mismatch instances with \|DNL\| at most 0.6 LSB and no
        missing code
      - at least 99 %
-     - 100 % (worst \|DNL\| 0.589 LSB)
+     - 100 % (worst \|DNL\| 0.566 LSB)
      - model
      - slow_hot
      - CI
    * - sndr
      - Median SNDR of the 500 instances for a -1 dBFS sine
      - at least 57 dB
-     - 59.23 dB
+     - 59.92 dB
      - model
      - slow_hot
      - CI
    * - sndr_stretch
      - The same median SNDR, a stretch row that gates nothing
      - at least 59 dB
-     - 59.23 dB
+     - 59.92 dB
      - model
      - slow_hot
      - CI
    * - model_agree
      - Transition from code 511 to 512, model against transistors
      - at most 0.3 LSB
-     - 0.177 LSB
+     - 0.010 LSB
      - model and extracted array
-     - every corner (fast_cold)
+     - every corner (all five alike)
      - CI
    * - logic_bench
      - Failed checks and unknown outputs of the logic's self-checking
@@ -272,14 +274,14 @@ These are the specification's rows, as locked in ``signoff/plasar.limits.toml``.
      - Worst setup slack of the logic, slow and fast Liberty with a 5 %
        derate
      - at least 0 ns
-     - 0.317 ns
+     - 0.294 ns
      - routed logic
      - slow, fast (slow)
      - CI
    * - flow_hold
      - Worst hold slack, as flow_setup
      - at least 0 ns
-     - 0.131 ns
+     - 0.103 ns
      - routed logic
      - slow, fast (fast)
      - CI
@@ -292,30 +294,33 @@ These are the specification's rows, as locked in ``signoff/plasar.limits.toml``.
      - CI
 
 The model (``doc/model.rst``) takes the capacitances of the extracted array at
-slow_hot, and the comparator's noise and offset and the sampled input's
-offset from the comp, offset and sample_offset testbenches at the same corner.
-Its noise figures are estimates from .noise. It gave a worst INL of
-0.334 LSB over the 500 instances and an ENOB of 9.71 bits for the median
-instance.
+slow_hot, the comparator's noise from the comp testbench, its offset sigma
+from twelve seeds of the offset testbench, its nominal offset and memory from
+the memory testbench, and the sampled input's offset from the sample_offset
+testbench, all at the same corner. Its noise figures are estimates from
+.noise. It gave a worst INL of 0.319 LSB over the 500 instances and an ENOB of
+9.83 bits for the median instance.
 
 .. image:: datasheet_dnl_inl.png
 
 DNL and INL against code of two of the 500 model instances at slow_hot (run
 CI): the median instance by its largest \|DNL\| and the worst one. The
-worst instance's narrow code is 511, just below the mid-scale carry.
+worst instance's widest code is 511 (DNL +0.57 LSB), just below the
+mid-scale carry.
 
 .. image:: datasheet_spectrum.png
 
 Output spectrum of the instance with the median SNDR (run CI) for a
 -1 dBFS sine at 488 kHz, 4096 samples. The floor is set by quantization and
-the comparator's noise, which take 67 % and 27 % of the error variance.
+the comparator's noise, which take 78 % and 15 % of the error variance.
 
 .. image:: datasheet_current.png
 
 Current drawn from VDD, VREFP and VCM at typ in run CI (extracted array,
 logic as kit cells). The power row holds only the total, so the split is read
-from the power run's own log. It gave 54.57 uA in all, of which 50.47 uA
-come from VDD, 4.06 uA from VREFP and 0.04 uA from VCM.
+from the power run's own log. It gave 84.23 uA in all, of which 80.14 uA
+come from VDD, 4.06 uA from VREFP and 0.04 uA from VCM. The two-stage preamp
+draws about 54 uA of it with IBIAS.
 
 Rows of the DAC array
 ~~~~~~~~~~~~~~~~~~~~~
@@ -397,9 +402,9 @@ Rows of the design review
    * - conv_step
      - Largest \|code - ideal\| after 893 LSB steps down and up
      - at most 2 LSB
-     - 2 LSB
+     - 1 LSB
      - extracted array
-     - every corner (fast_hot, sample 1)
+     - every corner, at most 1 LSB in every sample
      - CI
    * - conv_first
      - First conversion after reset against the second of the same input
@@ -411,58 +416,59 @@ Rows of the design review
    * - track
      - Sampling error after a 0.84 V rising or 0.78 V falling input step
      - within 0.25 LSB
-     - -0.095 LSB
+     - -0.203 LSB
      - extracted array
      - slow_cold, fast_hot (slow_cold)
      - CI
    * - track_hold
      - VIN falls from 0.84 V to 0.06 V 2 ns after SMP falls
      - within 0.25 LSB
-     - 0.006 LSB
+     - 0.003 LSB
      - extracted array
      - slow_cold, fast_hot (fast_hot)
      - CI
    * - track_bound
      - VIN falls by 0.3 V right after RST falls, while SMP is high
      - within 0.25 LSB
-     - -0.046 LSB
+     - -0.040 LSB
      - extracted array
-     - slow_cold, fast_hot (fast_hot)
+     - slow_cold, fast_hot (slow_cold)
      - CI
    * - noise_band
      - Noise figure for a .noise sweep to 10 GHz over the one to 1 GHz, less
        one
      - at most 10 %
-     - 3.8 %
+     - 1.3 %
      - extracted array
      - every corner (fast_hot)
      - CI
    * - reset_pedestal
      - Pedestal left at the comparator after the replica
      - within 0.2 LSB
-     - -0.073 LSB
+     - -0.138 LSB
      - extracted array
-     - every corner (typ)
+     - every corner (fast_hot)
      - CI
    * - leak
      - Charge lost through the off VTOP switch in the first trial
      - at most 0.25 LSB
-     - 0.104 LSB
+     - 0.084 LSB
      - extracted array
      - fast_hot
      - CI
    * - boot_stress
-     - VDD + 0.1 V less the largest steady device voltage of the bootswitch
-       and dac_reset
+     - VDD + 0.1 V less the largest steady device voltage of the bootswitch,
+       dac_reset and the VX switch, with a case where the LSB bank is high
      - at least 0 V
-     - 0.080 V
+     - 0.083 V
      - extracted array
-     - fast_cold
+     - slow_cold, fast_cold (both)
      - CI
    * - latch_decide
-     - Decision time for 0.42 mV of either sign at the preamp input
+     - Decision time for 0.42 mV of either sign at the preamp input (0.5 to
+       0.6 LSB at the converter input)
      - at most 20 ns
-     - 17.6 ns
+     - 12.94 ns
      - schematic
      - every corner (slow_hot)
      - CI
@@ -476,9 +482,39 @@ Rows of the design review
    * - sample_offset
      - Input held on the top plate less the input, the systematic DC budget
      - within 0.3 LSB
-     - -0.182 LSB
+     - -0.137 LSB
      - extracted array
-     - every corner (fast_hot)
+     - every corner (slow_hot)
+     - CI
+   * - memory
+     - Shift of the bit-8 decision threshold after a trial of +256 or
+       -224 LSB against one of 4 LSB, at the converter input
+     - at most 0.1 LSB
+     - 0.063 LSB
+     - extracted array
+     - every corner (slow_cold)
+     - CI
+   * - carry_256
+     - 255 to 256 carry, model against transistors
+     - at most 0.15 LSB
+     - 0.031 LSB
+     - model and extracted array
+     - slow_hot, slow_cold (slow_hot)
+     - CI
+   * - carry_384
+     - 383 to 384 carry, model against transistors
+     - at most 0.15 LSB
+     - 0.052 LSB
+     - model and extracted array
+     - slow_hot, slow_cold (slow_hot)
+     - CI
+   * - offset
+     - Sigma of the comparator's offset with dac_reset over seeds 1 to 30
+       (design target 0.38 LSB)
+     - at most 0.5 LSB
+     - 0.305 LSB
+     - extracted array
+     - typ, slow_cold, fast_hot (fast_hot)
      - CI
 
 Open items
@@ -488,11 +524,10 @@ Open items
 met, and the CI run's verdict was SIGNOFF PASS. These items of the project's
 own budgets and plan stay open:
 
-* The comparator's offset sigma is 0.89 LSB (offset testbench, seeds 1 to 30
-  at typ, schematic comparator) against a budget of 0.5 LSB. No row judges
-  it, and the model carries it. conv_corners and conv_step stay within their
-  limits with three samples a corner. Seven attempts are recorded in
-  ``doc/notes.rst``, and the one that met the budget broke the settle row.
+* ``macro_configuration``: ``plasar_core`` gets its own configuration once
+  the front end is drawn (review finding N4).
+* ``power_first``: the plan asks the power run to start first in CI, and
+  signoff has no setting for the order of its runs (a ``tool:`` item).
 * Only the DAC array is drawn. The comparator, drivers, bootswitch and reset
   are schematics with estimated wire loads.
 

@@ -4,7 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it,
 and a second reading of the plan raised three more cases (S1 to S3). After the
 first cut, the plan for the layout, model and flow had a second round (L1 to
-L5). Each finding below has its failing case, its severity, what we changed,
+L5). The signed-off converter had a third round (M1 to M7) and the revised
+plan a fourth (N1 to N7), and in issue 11 the revised comparator was read by
+a helper with no part in its design, by reading, hand calculation and dev
+decks of its own (P1 to P5). Each finding below has its failing case, its severity, what we changed,
 and the test or run that now covers it. Figures are from the schematic unless
 they name the extracted array, with the run named.
 Where nothing covers a finding yet, the table says so, and the item is on the
@@ -140,7 +143,8 @@ Findings and coverage
        (VCM + VDD).
      - Project row ``track`` (above). ``conv`` judges a falling and a rising
        893 LSB step at every corner (project row ``conv_step``): at most
-       1 LSB.
+       1 LSB in the full ``signoff run`` of issue 11 (2 LSB at fast_hot in
+       sample 1 before it, review finding M1).
    * - S2
      - The eight DC inputs had bits 5 to 0 all equal, so swapped low bits
        between logic and drivers went unseen.
@@ -205,3 +209,159 @@ Findings and coverage
        cycle 3. It is now three times the usual ratio to its NMOS.
      - ``conv`` prints vtop_held_min: 0.039 V at typ on the extracted array.
        The leak row keeps its steady case at fast_hot.
+   * - M1
+     - conv_corners and conv_step read 2 of 2 LSB at fast_hot in mismatch
+       sample 1. The offset sigma (0.89 LSB at typ) was judged by no row and
+       never run at another corner, and three documents said these rows
+       stay within 1 LSB.
+     - serious
+     - Project row ``offset``: sigma of the offset deck with dac_reset over
+       seeds 1 to 30 at typ, slow_cold and fast_hot, at most 0.5 LSB,
+       designed to 0.38 LSB. A two-stage preamp with output offset storage,
+       CH at 5.0 pF (``doc/comparator.rst``, ``doc/notes.rst`` attempts 8 to
+       13). The documents are corrected from the new run.
+     - Row ``offset``: 0.118 LSB at typ, 0.063 at slow_cold and 0.305 at fast_hot, 30 seeds each (full ``signoff run`` of issue 11). conv_corners and conv_step: at most 1 LSB in every sample at every corner in the same run.
+   * - M2
+     - The comparator remembered the trial before: at slow_hot the 255 to
+       256 carry came about 2 LSB early, codes 254 and 255 were missing, and
+       the model predicted under 0.05 LSB.
+     - blocker
+     - B8 to B6 driver PMOS at B9's ratio, an equaliser on the first
+       stage's outputs after each decision, the CLKC pulse of cycle 2, the
+       second stage's clamp and the RST-start equaliser (P1, P3). The
+       memory deck's shifts enter the model, and the model takes its
+       nominal offset from the same deck's small trials.
+     - Row ``memory`` at every corner (0.1 LSB): 0.0625 LSB at most (slow_cold), 0 at typ, slow_hot, fast_hot and fast_cold. Rows
+       ``carry_256`` and ``carry_384`` at slow_hot and slow_cold
+       (0.15 LSB): 0.031 and 0.052 LSB at most (slow_hot). ``make carry-trace`` (``doc/model.rst``).
+   * - M3
+     - At 1.08 V VX reached 1.22 V with its switch's gate at VSS, against the
+       VDD + 0.1 V bound, and boot_stress never raised the LSB bank.
+     - serious
+     - The VX switch is two NMOS in series, the one on VX with its gate
+       returned to VCM when off (``doc/front_end.rst``). boot_stress gains a
+       case with the LSB bank high and runs at slow_cold and fast_cold.
+     - Row ``boot_stress`` at slow_cold and fast_cold: 0.083 V at both (``signoff sim`` of the row after the deck's ``.ic`` fix; in the full run the slow_cold case stopped in its operating point, ``doc/notes.rst``).
+   * - M4
+     - The crossings on record predated the replica trim, and sample_offset
+       was held to 0.5 LSB there.
+     - serious
+     - ``make crossings`` rerun on the released netlists with the sign-off
+       limits (sample_offset at 0.3 LSB).
+     - ``doc/crossings.rst``, third run: @CROSS@.
+   * - M5
+     - The reset, sample_offset, leak and track benches loaded VTOP and VH
+       with an ideal tail and 50 kohm resistors, and settle had 20 fF for the
+       latch and watched VTOP alone.
+     - serious
+     - Every one of them carries the real preamp and latch
+       (``doc/benches.rst``); settle gains the step pair of N3 and takes the
+       later of VTOP and VTOP - VH; the replica is trimmed again (3.8 um with
+       CH at 5.0 pF).
+     - Rows ``reset_pedestal``, ``sample_offset``, ``leak``, ``track`` and
+       ``settle``: -0.138 LSB (fast_hot), -0.137 LSB (slow_hot), 0.084 LSB (fast_hot), -0.203 LSB (slow_cold) and 13.15 ns (slow_cold).
+   * - M6
+     - The model's offset sigma was a typed 0.89 LSB from a typ run.
+     - minor
+     - The model bench runs the offset deck with seeds 1 to 12 at its own
+       corner (``doc/model.rst``).
+     - Model bench at slow_hot: 0.124 LSB over seeds 1 to 12, median SNDR 59.92 dB.
+   * - M7
+     - VX had no wire load in plasar_core; latch_decide's 0.42 mV was called
+       about half an LSB; R3's 767 to 768 search was never built.
+     - minor
+     - 3 fF on VX in ``plasar_core``, read by the model; the row's words say
+       0.5 to 0.6 LSB (0.60 at slow_hot); the 767 to 768 carry is a row of
+       the carry trace.
+     - ``tests/test_model.py`` (the model reads the VX load);
+       ``make carry-trace`` (``doc/model.rst``).
+   * - N1
+     - A 30-seed sigma scatters by 13 %, so a comparator at 0.46 LSB would
+       fail the offset row in 23 % of fresh draws.
+     - serious
+     - Design target 0.38 LSB, row at 0.5 LSB.
+     - Row ``offset``, as M1.
+   * - N2
+     - The bit-8 carries carry 0.127 LSB of mismatch sigma, so memory and
+       residue must stay small and the carry agreement tight.
+     - serious
+     - Memory and residue together at most 0.1 LSB; carry agreement at
+       0.15 LSB; the memory enters the model.
+     - Rows ``memory``, ``carry_256``, ``carry_384``, ``dnl_yield``, as M2.
+   * - N3
+     - The settle bench never made the bit-8 decision after the bit-9 trial.
+     - serious
+     - A step pair (+512 then -256 LSB) with VTOP - VH at the bit-8 decision
+       against a copy held at that code (``doc/benches.rst``).
+     - Row ``settle`` at slow_cold: 13.15 ns against 30 ns.
+   * - N4
+     - Listing plasar_core as a cell would hide every child's layout; a
+       whole conversion on the extracted macro takes about 30 minutes.
+     - serious
+     - The macro gets its own configuration once the front end is drawn.
+     - Not built: no block but the array is drawn yet. On the pending list
+       (``macro_configuration``).
+   * - N5
+     - CH on VCM's 1 kohm slows tracking; at a 0.8 kohm loop budget the track
+       error would reach 0.44 LSB.
+     - minor
+     - The legs and the VTOP switch add at most about 0.55 kohm.
+     - Row ``track`` at slow_cold and fast_hot: -0.203 LSB at slow_cold against 0.25 LSB.
+   * - N6
+     - The latch's slow_hot corner and the preamp's lowest gain (fast_hot)
+       were outside the block configurations' corners.
+     - minor
+     - The project has no block configurations: latch_decide, latch_wrong
+       and comp_noise run at every corner in ``signoff/plasar.toml``, and
+       the comp deck prints the gain at every corner.
+     - Rows ``latch_decide``, ``latch_wrong`` and ``comp_noise`` at every
+       corner: 12.94 ns at slow_hot, no wrong decision, 0.152 LSB at fast_hot (gain 30.6 there).
+   * - N7
+     - CI was 30.4 minutes with the power run last, and the plan adds about
+       60 CPU minutes.
+     - minor
+     - Each new bench states its CPU time, and the offset search uses eight
+       bisection steps. signoff sets the order of its runs, and no setting
+       of the configuration starts the power run first.
+     - ``doc/benches.rst``; the clean-clone CI run of issue 11: the offset row adds about 4,000 s of CPU and the memory deck in the agree bench about 1,300 s; ``power_first`` is on the pending list with its ``tool:`` reason.
+   * - P1
+     - The latch inputs float behind the storage caps; nine saturated
+       decisions of one sign pulled them to -0.12 V at fast_hot, the storage
+       switch leaked, and the next decisions moved by 0.18 and 0.23 LSB.
+     - serious
+     - An NMOS diode clamp (1/0.5 um) across the second stage's outputs.
+     - The reviewer's dev deck: -1.3 and +1.8 mV, latch inputs above
+       0.005 V. Row ``memory`` (one large trial); the long run of saturated
+       decisions is in no project deck.
+   * - P2
+     - The equaliser undoes about 16 % of the first stage's stored offset
+       (0.124 against 0.072 LSB without it at typ), and the noise figure's
+       referral through the AC gain reads 15 to 20 % low (about 0.18 LSB at
+       fast_hot).
+     - minor
+     - None: the equaliser is what keeps the memory row, and the offset and
+       noise rows keep their margin with the reviewer's figures.
+     - Rows ``offset`` and ``comp_noise``; the referral is recorded in
+       ``doc/comparator.rst``.
+   * - P3
+     - The sampling kick left the first stage in its clamp, and at slow_cold
+       the stored offset had not settled by the end of RST: -0.128 LSB that
+       depended on the last trial.
+     - minor
+     - An equaliser on the first stage at the start of RST (EQR, 56 to 86 ns).
+     - The reviewer's kick deck: 0.05 LSB. Rows ``carry_256`` and
+       ``carry_384``.
+   * - P4
+     - The preamp draws 54 uA with IBIAS against the plan's 30 uA, and the
+       delay inverters add a few uA of crowbar current.
+     - minor
+     - None: the power row has a wide margin. The plan's budget is to be
+       changed from outside the project (closing note of issue 11).
+     - Row ``power``: 84.2 uA against 160 uA at typ.
+   * - P5
+     - The latch's title and tail comment still named the equaliser and the
+       50 kohm outputs, and the plan's port list lacks the preamp's CLKC and
+       RST.
+     - minor
+     - Comments corrected; the port list is for the plan's owners.
+     - ``ip/latch.spice``; ``doc/comparator.rst`` (ports).

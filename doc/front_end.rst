@@ -84,7 +84,11 @@ Top-plate reset
 
 The three switches are NMOS at L = 0.13 um. Longer devices in this kit have a
 lower threshold and leak more, so minimum length is also the low-leakage
-choice. CH is one cap_cmim of 40 x 40 um (2.41 pF) from VH to VSS.
+choice. CH is one cap_cmim of 57.7 x 57.7 um (5.0 pF at typ) from VH to
+VSS, near VTOP's own 5.0 pF, which lowers cratio and VH's coupling to the
+preamp's tail (review finding M1). It was 40 x 40 um (2.41 pF) before issue
+11. With CH on VCM's 1 kohm, the track row at slow_cold stays within its
+limit (review finding N5).
 
 The switches share one gate, GATE, which a booster lifts to about VCM + VDD
 while RST is high. The booster is a copy of the bootstrap core of the input
@@ -151,17 +155,18 @@ XMX2      1.1/0.13      VX switch on VCM, gate GATE
 XMPX      0.5/0.13      TOP to GATEX while RST is high
 XMNGX     1/0.13        GATEX to MIDX while RST is low, takes the boosted voltage
 XMNRX     1/0.13        MIDX to VCM while RST is low
-XMH       2.0/0.13      VH switch
-XCH       40 x 40       hold capacitor, 2.41 pF
+XMH       3.8/0.13      VH switch, trimmed with CH against reset_pedestal and sample_offset
+XCH       57.7 x 57.7   hold capacitor, 5.0 pF at typ
 ========= ============= ==========================================================
 
 Results
 -------
 
 Budgets are those of the block. A miss is marked. LSB figures are referred to
-the converter's input (1 LSB = 0.879 mV). Every figure comes from a
-``signoff sim`` run of the named deck on the present netlists, with the
-schematic blocks and the extracted array.
+the converter's input (1 LSB = 0.879 mV). Every figure comes from the full
+``signoff run`` of issue 11 (boot_stress from ``signoff sim`` of its row after
+the deck's ``.ic`` fix), with the schematic blocks, the real preamp and latch
+on VTOP and VH, and the extracted array.
 
 =============================================== ==================== ================== ============================= =========
 figure                                          budget               deck               result (corner)               status
@@ -172,19 +177,19 @@ bootswitch current at 1 MS/s                    at most 4 uA         boot_stress
 largest steady device voltage                   at most VDD + 0.1 V  boot_stress.sp     1.34 V of 1.42 V (fast_cold), met
                                                                                         1.10 V of 1.18 V (slow_cold)
 VX switch and GATEX devices, steady             at most VDD + 0.1 V  boot_stress.sp     0.99 V of 1.18 V (slow_cold), met
-                                                                                        1.20 V of 1.42 V (fast_cold)
+                                                                                        1.18 V of 1.42 V (fast_cold)
 leg voltages above VDD + 0.1 V, turn-on edge    recorded             boot_stress.sp     0 ns (both)                   recorded
 core voltages above VDD + 0.1 V, turn-on edge   recorded             boot_stress.sp     0.08 to 0.13 ns (fast_cold),  recorded
                                                                                         0.27 to 0.31 ns (slow_cold)
-VTOP switch on-resistance at VCM                at most 400 ohm      reset.sp           275 ohm (slow_cold), 318 ohm  met
+VTOP switch on-resistance at VCM                at most 400 ohm      reset.sp           281 ohm (slow_cold), 324 ohm  met
                                                                                         (slow_hot)
-pedestal after the replica                      at most 0.2 LSB      reset.sp           -0.068 LSB (typ, slow_cold)   met
-VTOP charge loss, first trial, 62.5 ns          at most 0.25 LSB     leak.sp            0.075 LSB (fast_hot)          met
-VTOP charge loss, 625 ns (check)                at most 0.25 LSB     leak.sp            0.75 LSB (fast_hot)           missed
-tracking, 0.84 V rising step                    at most 0.25 LSB     track.sp           -0.107 LSB (slow_cold)        met
-tracking, 0.78 V falling step                   at most 0.25 LSB     track.sp           0.083 LSB (slow_cold)         met
-VIN falls 2 ns after SMP                        at most 0.25 LSB     track.sp           0.005 LSB (fast_hot)          met
-VIN falls at RST falling, while SMP is high     reported             track.sp           -63 LSB (slow_cold), -75 LSB  not allowed
+pedestal after the replica                      at most 0.2 LSB      reset.sp           -0.138 LSB (fast_hot)         met
+VTOP charge loss, first trial, 62.5 ns          at most 0.25 LSB     leak.sp            0.084 LSB (fast_hot)          met
+VTOP charge loss, 625 ns (check)                at most 0.25 LSB     leak.sp            0.84 LSB (fast_hot)           missed
+tracking, 0.84 V rising step                    at most 0.25 LSB     track.sp           -0.203 LSB (slow_cold)        met
+tracking, 0.78 V falling step                   at most 0.25 LSB     track.sp           0.163 LSB (slow_cold)         met
+VIN falls 2 ns after SMP                        at most 0.25 LSB     track.sp           0.003 LSB (fast_hot)          met
+VIN falls at RST falling, while SMP is high     reported             track.sp           -70 LSB (slow_cold), -77 LSB  not allowed
                                                                                         (fast_hot)
 =============================================== ==================== ================== ============================= =========
 
@@ -193,22 +198,26 @@ tracking loop leaves. The plan's 0.9 kohm would not settle a full-scale step
 once VCM's own 1 kohm is counted in the loop (review case S1).
 
 The reset testbench gives the steps at RST falling and the pedestal at every
-corner. Without the replica the pedestal would be 1.6 to 3.0 LSB.
+corner. Without the replica the pedestal would be 1.6 to 2.8 LSB. The
+replica is trimmed 0.1 LSB short of the VTOP switch on purpose: the pedestal
+left (-0.09 to -0.14 LSB) offsets the input kick of the 1 kohm source, so that
+sample_offset, the sum that the converter sees, stays within -0.07 to -0.14
+LSB.
 
 =========== ============ =========== =========== ============== =================== ===========
 corner      VTOP (mV)    VH (mV)     VX (mV)     pedestal (LSB) without VH (LSB)    VTOP switch
 =========== ============ =========== =========== ============== =================== ===========
-typ         -1.862       -1.808      -1.757      -0.068         -2.31               206 ohm
-slow_hot    -1.362       -1.311      -1.348      -0.063         -1.68               318 ohm
-slow_cold   -1.327       -1.272      -1.325      -0.068         -1.64               275 ohm
-fast_hot    -2.351       -2.311      -2.343      -0.050         -2.94               210 ohm
-fast_cold   -2.395       -2.349      -2.240      -0.058         -3.00               159 ohm
+typ         -1.761       -1.666      -1.692      -0.118         -2.19               210 ohm
+slow_hot    -1.328       -1.246      -1.308      -0.101         -1.64               324 ohm
+slow_cold   -1.261       -1.185      -1.276      -0.093         -1.56               281 ohm
+fast_hot    -2.233       -2.122      -2.266      -0.138         -2.79               212 ohm
+fast_cold   -2.255       -2.152      -2.150      -0.129         -2.83               161 ohm
 =========== ============ =========== =========== ============== =================== ===========
 
 The leakage testbench holds VTOP at its first-trial value, which it reads
 just before the bit-9 decision from an array loaded by the preamp and the
-latch (56 mV at fast_hot for an input at VREF). The highest judged input
-(959.5 LSB) puts VTOP at 105 mV and loses 0.021 LSB in the first trial. The
+latch (52 mV at fast_hot for an input at VREF). The highest judged input
+(959.5 LSB) puts VTOP at 100 mV and loses 0.024 LSB in the first trial. The
 625 ns check assumes that VTOP stays at its lowest for all ten decisions,
 which it does only during the first trial.
 
@@ -228,9 +237,11 @@ fast_hot    -0.016           0.018             -0.005         0.005         -75
 Misses
 ------
 
-The 625 ns leakage check misses, as explained above. No row judges it, and
-the converter's own runs at fast_hot (conv_corners, conv_step) stay within
-1 LSB.
+The 625 ns leakage check misses, as explained above. No row judges it. In the
+full ``signoff run`` of issue 11 the converter's own runs (conv_corners,
+conv_step, three mismatch samples at every corner) stay within 1 LSB; in the
+run before issue 11 they reached 2 LSB at fast_hot in sample 1 (review
+finding M1).
 
 An input that changes while SMP is still high is outside the interface. The
 legs then pull the floating VTOP below VSS, the off VTOP switch conducts, and

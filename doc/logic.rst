@@ -21,7 +21,7 @@ Cycle      Edge    Action
 ========== ======= ===========================================================
 0          rising  SMP and RST high, drivers of B9..B4 and BX off, B3..B0 at VREFN
 2          rising  RST low, which is the sampling instant
-2          falling SMP low
+2          falling SMP low; CLKC high until cycle 3 rises, a decision never read
 3          rising  drivers on with the trial code 10 0000 0000
 3 to 12    falling CLKC high until the next rising edge, one decision each
 4 to 12    rising  decided bit kept (CMP = 0) or cleared (CMP = 1), next trial bit set
@@ -43,6 +43,14 @@ off         1    0
 BX sits at VREFN whenever the MSB drivers are on, so PG10 is always high. CLKC
 is the low phase of CLK gated by a flop that changes right after the rising
 edge, so it has no glitch.
+
+The CLKC pulse of cycle 2 was added in issue 11. Its falling edge at cycle 3
+starts the preamp's equaliser while the first trial is driven, so the bit-9
+decision starts from a balanced first stage; without it the floating MSB
+plates left VTOP about 30 LSB below VH before cycle 3 and the bit-9 decision
+of the memory deck went the wrong way at four corners (``doc/comparator.rst``).
+The SR latch keeps that decision on CMP until cycle 3's decision, and the
+logic reads CMP only at the rising edges of cycles 4 to 13.
 
 Driver outputs
 --------------

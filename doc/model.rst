@@ -46,11 +46,18 @@ kit's cap_cmim mismatch. The kit's ngspice capacitor library with mismatch
 um2), so a 7 um unit has a sigma of 0.143 %. A bank's deviation is the sum of
 its own units' draws.
 
-The comparator's input-referred offset is the offset deck's nominal figure
-plus a draw with the sigma of a short mismatch run of the same deck at the
-bench's own corner (seeds 1 to 12, below). The held input is VIN plus the
-sample_offset deck's figure. Both move every transition alike, so they leave
-DNL and INL unchanged and move SNDR by a few hundredths of a dB at most,
+The held input is VIN plus the sample_offset deck's figure. The comparator's
+input-referred offset is its nominal figure plus a draw with the sigma of a
+short mismatch run of the offset deck at the bench's own corner (seeds 1 to
+12, below). The nominal figure is taken where the comparator works: the
+memory deck's thresholds after a small trial (``offset_high_lsb`` and
+``offset_low_lsb``) hold the sampled input's offset and the comparator's
+together on the converter's own front end, so the comparator's part is their
+mean less the sample offset (``model/spice.py``, ``comparator_offset``). The
+offset deck's nominal reading, which the model took before, stood up to
+0.11 LSB away from the transistor converter at the slow corners
+(``doc/notes.rst``, the model's nominal offset and the carry rows). Both
+offsets move every transition alike, so they leave DNL and INL unchanged and move SNDR by a few hundredths of a dB at most,
 through the codes that the sine reaches at its peaks.
 
 A decision keeps its trial bit when the held input is at least the trial
@@ -118,7 +125,7 @@ that the instance actually had at the decision before. ENOB is quoted from
 the median SNDR, referred to a full-scale input.
 
 The bench runs the capacitance report, a one-device AC deck for CH, and the
-comp, offset, sample_offset and memory decks through ``$SIGNOFF_HEADER`` and
+comp, sample_offset and memory decks through ``$SIGNOFF_HEADER`` and
 ``$SIGNOFF_NETLIST``, then 500 instances with a fixed seed. It fails while
 ``benches/memory.sp`` is missing.
 
@@ -145,23 +152,26 @@ simulation fails.
 Results
 -------
 
-From the model bench in the clean-clone CI run of commit f76cb75, on the
-extracted array, with the comparator and the front end on the schematic:
+From the model bench in the full ``signoff run`` of issue 11 (its clean-clone
+CI run gives the same figures), on the extracted array, with the comparator
+and the front end on the schematic:
 
 ==================================== ============
 figure                               slow_hot
 ==================================== ============
 dnl_yield_pct (at most 0.6 LSB)      100
-worst DNL of 500 instances           0.589 LSB
-worst INL of 500 instances           0.334 LSB
-systematic DNL, no mismatch          0.046 LSB
-median SNDR at -1 dBFS               59.23 dB
-lowest SNDR of 500 instances         58.63 dB
-ENOB of the median instance          9.71 bits
-comparator noise (comp deck)         0.182 LSB
-comparator offset (offset deck)      0.159 LSB
-sample offset (sample_offset deck)   -0.118 LSB
-kT/C on VTOP, on CH                  0.037, 0.054 LSB
+worst DNL of 500 instances           0.566 LSB
+worst INL of 500 instances           0.319 LSB
+systematic DNL, no mismatch          0.015 LSB
+median SNDR at -1 dBFS               59.92 dB
+lowest SNDR of 500 instances         59.33 dB
+ENOB of the median instance          9.83 bits
+comparator noise (comp deck)         0.127 LSB
+comparator offset (small trials)     0.075 LSB
+comparator offset sigma (12 seeds)   0.124 LSB
+sample offset (sample_offset deck)   -0.137 LSB
+memory shifts (memory deck)          0 and 0 LSB
+kT/C on VTOP, on CH                  0.037, 0.037 LSB
 ==================================== ============
 
 Shares of the error variance in the median instance:
@@ -169,23 +179,21 @@ Shares of the error variance in the median instance:
 ================================ =======
 error                            share
 ================================ =======
-quantization                     66.7 %
-comparator noise                 26.6 %
-linearity (mismatch, parasitics) 3.3 %
-kT/C on CH                       2.3 %
-kT/C on VTOP                     1.1 %
+quantization                     78.1 %
+comparator noise                 15.1 %
+linearity (mismatch, parasitics) 4.2 %
+kT/C on CH                       1.3 %
+kT/C on VTOP                     1.3 %
 ================================ =======
 
-Those figures predate the memory and the offset run. The bench run above
-(199 s of CPU, extracted array, no memory) put the offset sigma at slow_hot
-at 0.530 LSB over seeds 1 to 12, in place of the 0.89 LSB of the 30-seed run
-at typ. Its DNL, INL, yield and systematic figures are those of the table,
-and the median and lowest SNDR are 59.23 and 58.66 dB.
+Before issue 11 (clean-clone CI run of commit f76cb75) the median SNDR was
+59.23 dB with 0.182 LSB of comparator noise and a worst DNL of 0.589 LSB.
+The two-stage preamp lowered the noise, and CH at 5.0 pF lowered kT/C on
+CH from 0.054 to 0.037 LSB.
 
 The plan's budget gave the comparator 0.15 LSB and a median SNDR of 59.4 dB.
-The comparator came in at 0.182 LSB, and the smaller mismatch term of the
-drawn 7 um units leaves the median at 59.2 dB, above the 57 dB row and the
-59 dB stretch row.
+The comparator now comes in at 0.127 LSB, and the median at 59.9 dB, above
+the 57 dB row and the 59 dB stretch row.
 
 Agreement with the transistors
 ------------------------------
@@ -194,10 +202,11 @@ The ``agree`` bench (``model/agree.py``) checks the model against the whole
 converter at every corner, on the 511 to 512 transition. That is bit 9's
 threshold and the largest carry of the array. The model predicts it as
 D(512) less the comparator's offset and the sample offset, from the corner's
-own extraction and the nominal offset and sample_offset decks. The sample
-offset deck carries the reset pedestal and the input kick, and the offset
-deck the comparator's systematic offset, so both parts of the offset traced
-in the corners work are in the prediction.
+own extraction and the nominal sample_offset and memory decks. The sample
+offset deck carries the reset pedestal and the input kick, and the memory
+deck's small trials the comparator's offset with them, as above. The agree
+bench at 512 runs the memory deck for that alone (about 230 s of CPU at a
+corner).
 
 Bit 9 is decided right after the reset, so the 511 to 512 carry cannot show
 the comparator's memory. Two more benches run the same command on the carries
@@ -246,23 +255,31 @@ transition, one point a step, at most four times, so a transition up to
 4.5 LSB from the model's still gets a figure. A falling bracket, or
 decisions that do not rise with the input, fail the bench.
 
-From the agree bench in the clean-clone CI run of commit f76cb75, on the
-extracted array, with the other blocks on the schematic. The CPU column counts
-the search points alone:
+From the agree benches in the full ``signoff run`` of issue 11, on the
+extracted array, with the other blocks on the schematic. The comparator
+offset is the model's nominal one (small trials less the sample offset), and
+the CPU column counts the search points alone:
 
-=========== ============ ============ ========== ============ =========== ========
-corner      comparator   sample       model      transistors  difference  CPU
-            offset (LSB) offset (LSB) (LSB)      (LSB)        (LSB)       (s)
-=========== ============ ============ ========== ============ =========== ========
-typ         0.167        -0.108       511.940    512.034      +0.094      272
-slow_hot    0.159        -0.118       511.958    511.968      +0.010      245
-slow_cold   0.176        -0.091       511.915    511.863      -0.052      287
-fast_hot    -0.016       -0.182       512.197    512.354      +0.156      267
-fast_cold   0.065        -0.128       512.062    512.239      +0.177      293
-=========== ============ ============ ========== ============ =========== ========
+=========== ========== ============ ============ ========== ============ =========== ========
+corner      transition comparator   sample       model      transistors  difference  CPU
+                       offset (LSB) offset (LSB) (LSB)      (LSB)        (LSB)       (s)
+=========== ========== ============ ============ ========== ============ =========== ========
+typ         512        0.022        -0.084       512.062    512.051      -0.010      356
+slow_hot    512        0.075        -0.137       512.062    512.052      -0.010      298
+slow_cold   512        0.104        -0.120       512.015    512.025      +0.010      348
+fast_hot    512        -0.009       -0.116       512.124    512.114      -0.010      326
+fast_cold   512        -0.005       -0.073       512.077    512.088      +0.010      360
+slow_hot    256        0.075        -0.137       256.062    256.031      -0.031      335
+slow_cold   256        0.104        -0.120       256.016    256.005      -0.010      368
+slow_hot    384        0.075        -0.137       384.062    384.010      -0.052      358
+slow_cold   384        0.104        -0.120       384.051    383.999      -0.052      386
+=========== ========== ============ ============ ========== ============ =========== ========
 
-The row allows 0.3 LSB. The transistors read slightly above the model at
-most corners, by up to 0.177 LSB at the fast ones.
+model_agree allows 0.3 LSB and the carry rows 0.15 LSB. The difference is
+the transistors less the model. Before the model took its nominal offset from
+the small trials, the same circuits gave 0.115 LSB at 256 and 0.177 LSB at
+384 at slow_cold (``doc/notes.rst``), and the clean-clone CI run of commit
+f76cb75, before issue 11, gave up to 0.177 LSB at 512 (fast_cold).
 
 An offset that grows during the conversion would show only at the late
 decisions, so the 64 to 65 transition, which is decided at the last bit, was

@@ -778,3 +778,101 @@ The way to attempt 13 met several failures. Each was found with
 The preamp now draws about 54 uA at typ with IBIAS, where the plan's budget
 gave it 30 uA, and the power row is still far from its limit.
 
+
+The review of the two-stage comparator
+--------------------------------------
+
+A helper with no part in the comparator's design then read the revised
+preamp, latch, benches and the model's inputs, by reading, hand calculation
+and dev decks of its own in a scratch copy (findings P1 to P5 in
+``doc/design_review.rst``). Two findings changed the circuit.
+
+* P1, serious. The latch inputs float behind the storage caps between RST
+  and RST. A run of nine saturated decisions of one sign swung the second
+  stage so far that OUTP dipped to -0.12 V at fast_hot, the storage switch's
+  drain junction and channel leaked, and the next decisions near zero moved
+  by 0.18 and 0.23 LSB. The second stage now has the same NMOS diode clamp as
+  the first. In the reviewer's deck the shifts became -1.3 and +1.8 mV at the
+  second stage's outputs and the latch inputs stayed above 0.005 V.
+* P3, minor. The sampling edge kicks the first stage into its clamp, and at
+  slow_cold its outputs had not settled when RST fell, so the stored offset
+  held 0.128 LSB that depended on the last trial of the conversion before.
+  An equaliser on the first stage's outputs now acts at the start of RST
+  (EQR). In the reviewer's kick deck at slow_cold the stored error fell from
+  0.13 to 0.05 LSB with a 19.7 um delay cap, and to 0.007 LSB with 24 um,
+  whose pulse (75 to 115 ns) ended too close to RST falling at slow_hot, so
+  19.7 um (56 to 86 ns) stays.
+
+P2 (the equaliser undoes about 16 % of the first stage's stored offset; the
+noise figure's referral through the AC gain reads 15 to 20 % low), P4 (the
+preamp draws 54 uA against the plan's 30 uA, and the delay inverters add a
+few uA of crowbar current) and P5 (stale text in the latch and the plan's port
+list) changed no circuit. With the clamp and EQR the offset deck gave 0.32
+LSB at fast_hot over seeds 1 to 10 and 0.305 LSB over seeds 1 to 30
+(``signoff sim`` of the offset row at fast_hot). A dev copy without the new
+clamp gave 0.435 LSB over seeds 1 to 10, and one without EQR the same
+figures as the design at the nine seeds that finished.
+
+The model's nominal offset and the carry rows
+---------------------------------------------
+
+The carry rows (``carry_256``, ``carry_384``) compare the model's carry with
+the transistor converter's at slow_hot and slow_cold against 0.15 LSB.
+
+======= ================================================================ ========================== ======
+attempt what was tried                                                   carry_256 / carry_384      status
+                                                                         (LSB, worst corner)
+======= ================================================================ ========================== ======
+1       rows added with the model as it was (no memory)                  2.05 / 0.49 at slow_hot    missed
+2       the memory fix, the memory deck's shifts in the model            met (clean-clone CI run    met
+                                                                         of that commit)
+3       the two-stage preamp with the offset storage                     0.156 / 0.177 at slow_cold missed
+4       the stage-2 clamp and EQR                                        0.115 / 0.177 at slow_cold missed
+5       the model's nominal offset from the front end's small trials     see doc/model.rst          met
+======= ================================================================ ========================== ======
+
+Attempt 1 is the carry helper's run, attempt 2 the clean-clone CI run of the
+merged memory fix, 3 the full ``signoff run`` of the two-stage preamp, and 4
+``signoff sim`` of the two agree benches at both corners. After attempt 4 the model stood 0.11 LSB
+above the transistor converter at every slow-corner carry, 512 included,
+where no trial comes before and no memory enters, so the fault was in the
+static offset and not in the memory. The model took the comparator's nominal
+offset from the offset deck (``comparator_offset_lsb``, the search less the
+replica's pedestal) and the sampled input's from ``sample_offset``. The
+memory deck's small trials measure the two together on the converter's own
+front end, and they matched the transistor converter where the sum did not
+(``signoff sim`` of agree, agree_256, agree_384 and memory):
+
+=========== ======== ============= ========== ============== =============
+corner      code     offset deck + model then small trials   transistor
+                     sample offset (LSB)      (mean, LSB)    (LSB)
+                     (LSB)
+=========== ======== ============= ========== ============== =============
+typ         512      -0.083        512.08     0.063          512.05
+slow_hot    256      -0.153        256.15     0.063          256.04
+slow_cold   256      -0.130        256.13     0.016          256.02
+slow_cold   384      -0.130        384.17     0.016          383.99
+fast_hot    512      -0.132        512.13     0.125          512.12
+fast_cold   512      -0.084        512.08     0.078          512.09
+=========== ======== ============= ========== ============== =============
+
+The model at 384 adds the memory deck's shift after the trial (0.0625 LSB at
+slow_cold). Why the offset deck's reading differs at the slow corners alone
+is not settled: its RST, plate step and two decisions are timed apart from
+the converter's cycle map, and the preamp's state before its decisions is
+not the one that the sampling kick leaves. The model now takes the
+comparator's nominal offset as the mean small-trial offset less the sample
+offset, and the offset deck gives its sigma alone (``doc/model.rst``).
+
+boot_stress's operating point at slow_cold
+------------------------------------------
+
+In the full ``signoff run`` of issue 11 the boot_stress deck gave no value at
+slow_cold: the operating point of its fifth case failed in gmin stepping,
+source stepping and ngspice's transient fallback, with every node at NaN.
+The deck alters the input and the plate level before each case, and it was
+the only front-end deck without starting levels for the preamp's outputs
+after the offset storage came in. It now sets the latch inputs to 0.4 V and
+the top plates and VH to VCM with ``.ic``, as the other decks do, and a copy
+of that run's deck with the same lines finished all five cases
+(stress_margin_v 0.083 V).

@@ -7,7 +7,7 @@ XMCN CLKB CLKC VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd
 
 * tail
 * A weak tail keeps the pair's turn-on kick small on the preamp's outputs,
-* which sit behind 0.25 pF coupling caps; with the earlier 50 kohm resistive
+* which sit behind 0.39 pF coupling caps; with the earlier 50 kohm resistive
 * outputs a stronger tail flipped small decisions at fast_hot.
 XMT TS CLKB VDD VDD sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

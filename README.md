@@ -14,8 +14,10 @@ every converter testbench simulates its extraction. The other blocks are
 schematics with junction areas and estimated wire loads. A Python model
 predicts linearity and SNDR over capacitor mismatch from the extraction and
 agrees with the whole converter on transistors at every corner, and the
-control logic goes through the kit's OpenROAD flow. The comparator's offset
-misses its budget, and the items still open are listed in `signoff/pending`.
+control logic goes through the kit's OpenROAD flow. The comparator is a
+two-stage preamp with output offset storage before a StrongARM latch, and its
+offset, its memory of the trial before and the model's carries are judged by
+rows of their own. The items still open are listed in `signoff/pending`.
 `doc/datasheet.rst` is the datasheet.
 
 ## Block diagram
@@ -44,8 +46,8 @@ comparator inputs alike.
 | `ip/dac_drivers.spice` | split-gate inverters from each bottom plate to VREFP and VREFN |
 | `ip/bootswitch.spice` | bootstrap core and seven NMOS legs |
 | `ip/dac_reset.spice` | VTOP, VX and VH switches with their gate booster, hold capacitor CH |
-| `ip/preamp.spice` | PMOS pair with rppd loads |
-| `ip/latch.spice` | StrongARM latch, SR latch, output buffer and the preamp's output equaliser |
+| `ip/preamp.spice` | two PMOS stages with rppd loads and clamps, output offset storage, equalisers after each decision and at the start of RST |
+| `ip/latch.spice` | StrongARM latch, SR latch and output buffer |
 | `ip/sar_io.spice` | d_cosim instance of the logic, bridges and kit buffer cells |
 | `ip/plasar_core.spice` | the converter |
 | `rtl/sar_ctrl.sv` | conversion control |
@@ -111,17 +113,17 @@ schematics. The corners are typ (1.2 V, 27 C), slow_hot and slow_cold
 | row | limit | result | bench, where |
 |---|---|---|---|
 | conv_typ: largest error of eight mid-code inputs | 1 LSB | 0 LSB | conv, typ, extracted array |
-| conv_corners: the same, every corner, mismatch | 2 LSB | 2 LSB | conv, fast_hot sample 1, extracted array |
-| comp_noise: comparator input-referred noise, estimated from .noise | 0.25 LSB | 0.223 LSB | comp, fast_hot |
-| settle: MSB transition at the top plate to 0.5 LSB | 30 ns | 12.4 ns | settle, slow_cold, extracted array |
-| power: supply and reference current at 1 MS/s, logic as kit cells | 160 uA | 54.6 uA | power, typ, extracted array |
+| conv_corners: the same, every corner, mismatch | 2 LSB | 1 LSB | conv, at most 1 LSB in every sample, extracted array |
+| comp_noise: comparator input-referred noise, estimated from .noise | 0.25 LSB | 0.152 LSB | comp, fast_hot |
+| settle: MSB transition at the top plate to 0.5 LSB | 30 ns | 13.15 ns | settle, slow_cold, extracted array |
+| power: supply and reference current at 1 MS/s, logic as kit cells | 160 uA | 84.2 uA | power, typ, extracted array |
 | dnl_yield: instances with DNL within 0.6 LSB, 500 instances | 99 % | 100 % | model, slow_hot, extracted array |
-| sndr: median SNDR at -1 dBFS, 500 instances | 57 dB | 59.23 dB | model, slow_hot, extracted array |
-| sndr_stretch: the same (stretch) | 59 dB | 59.23 dB | model, slow_hot, extracted array |
-| model_agree: model against transistors at the 511 to 512 transition | 0.3 LSB | 0.177 LSB | agree, fast_cold, extracted array |
+| sndr: median SNDR at -1 dBFS, 500 instances | 57 dB | 59.92 dB | model, slow_hot, extracted array |
+| sndr_stretch: the same (stretch) | 59 dB | 59.92 dB | model, slow_hot, extracted array |
+| model_agree: model against transistors at the 511 to 512 transition | 0.3 LSB | 0.010 LSB | agree, every corner, extracted array |
 | logic_bench: failures and unknown outputs | 0 | 0 | logic (Icarus) |
-| flow_setup: worst setup slack, slow and fast Liberty | 0 ns | 0.317 ns | flow, routed layout |
-| flow_hold: worst hold slack, slow and fast Liberty | 0 ns | 0.131 ns | flow, routed layout |
+| flow_setup: worst setup slack, slow and fast Liberty | 0 ns | 0.294 ns | flow, routed layout |
+| flow_hold: worst hold slack, slow and fast Liberty | 0 ns | 0.103 ns | flow, routed layout |
 | flow_route: violations after detailed routing | 0 | 0 | flow, routed layout |
 
 The array has its own configuration, `signoff/dac_array.toml`, at typ,
@@ -139,22 +141,26 @@ The project adds rows for the findings of the design review.
 
 | row | limit | result | bench, where |
 |---|---|---|---|
-| conv_step: error after 893 LSB steps both ways | 2 LSB | 2 LSB | conv, fast_hot sample 1, extracted array |
+| conv_step: error after 893 LSB steps both ways | 2 LSB | 1 LSB | conv, at most 1 LSB in every sample, extracted array |
 | conv_first: first conversion after reset against the second | 0 codes | 0 codes | conv, every corner, extracted array |
-| track: sampling error after a 0.84 V step | 0.25 LSB | -0.095 LSB | track, slow_cold |
-| track_hold: VIN falls 2 ns after SMP | 0.25 LSB | 0.006 LSB | track, fast_hot |
-| track_bound: VIN falls 0.3 V while SMP is high | 0.25 LSB | -0.046 LSB | track, fast_hot |
-| noise_band: noise figure with a 10 GHz sweep over a 1 GHz one, less one | 10 % | 3.8 % | comp, fast_hot |
-| reset_pedestal: pedestal left after the replica | 0.2 LSB | -0.073 LSB | reset, typ, extracted array |
-| leak: charge lost through the off VTOP switch in the first trial | 0.25 LSB | 0.104 LSB | leak, fast_hot, extracted array |
-| boot_stress: margin to VDD + 0.1 V of the bootswitch and dac_reset | 0 V | 0.080 V | boot_stress, fast_cold |
-| latch_decide: decision time at 0.42 mV at the preamp input | 20 ns | 17.6 ns | latch_speed, slow_hot |
+| track: sampling error after a 0.84 V step | 0.25 LSB | -0.203 LSB | track, slow_cold, extracted array |
+| track_hold: VIN falls 2 ns after SMP | 0.25 LSB | 0.003 LSB | track, fast_hot, extracted array |
+| track_bound: VIN falls 0.3 V while SMP is high | 0.25 LSB | -0.040 LSB | track, slow_cold, extracted array |
+| noise_band: noise figure with a 10 GHz sweep over a 1 GHz one, less one | 10 % | 1.3 % | comp, fast_hot |
+| reset_pedestal: pedestal left after the replica | 0.2 LSB | -0.138 LSB | reset, fast_hot, extracted array |
+| leak: charge lost through the off VTOP switch in the first trial | 0.25 LSB | 0.084 LSB | leak, fast_hot, extracted array |
+| boot_stress: margin to VDD + 0.1 V of the bootswitch, dac_reset and the VX switch, LSB bank high too | 0 V | 0.083 V | boot_stress, slow_cold and fast_cold, extracted array |
+| latch_decide: decision time at 0.42 mV at the preamp input (0.5 to 0.6 LSB at the input) | 20 ns | 12.94 ns | latch_speed, slow_hot |
 | latch_wrong: wrong decisions at 0.42 mV | 0 | 0 | latch_speed, every corner |
-| sample_offset: held input less the input (systematic budget) | 0.3 LSB | -0.182 LSB | sample_offset, fast_hot, extracted array |
+| sample_offset: held input less the input (systematic budget) | 0.3 LSB | -0.137 LSB | sample_offset, slow_hot, extracted array |
+| memory: shift of the bit-8 threshold after a trial of +256 or -224 LSB | 0.1 LSB | 0.063 LSB | memory, slow_cold, extracted array |
+| carry_256: model against transistors at the 255 to 256 carry | 0.15 LSB | 0.031 LSB | agree_256, slow_hot, extracted array |
+| carry_384: model against transistors at the 383 to 384 carry | 0.15 LSB | 0.052 LSB | agree_384, slow_hot, extracted array |
+| offset: sigma of the comparator's offset with dac_reset, 30 seeds (design target 0.38 LSB) | 0.5 LSB | 0.305 LSB | offset, fast_hot, extracted array |
 
-The comparator's offset is not judged by a row. The offset bench gave a sigma
-of 0.89 LSB over 30 seeds at typ against a budget of 0.5 LSB, and the item is
-on the pending list.
+The offset row gave 0.118 LSB at typ and 0.063 LSB at slow_cold. Every
+conversion of conv_corners and conv_step, three mismatch samples at each
+corner, is within 1 LSB.
 
 ## Use
 
@@ -162,8 +168,8 @@ The sign-off tool `signoff` is required. It runs the benches at the corners,
 holds every figure to its limit and prints a verdict on its last line. Only
 SIGNOFF PASS is signed off. A failing check listed in `signoff/pending` gives
 SIGNOFF OPEN. The project's own items (keys without a colon) are printed but
-judged by no check, so the clean-clone run gave SIGNOFF PASS on both
-configurations with the comparator's offset still open. The machine must also have ngspice with the kit's OSDI models
+judged by no check, so the clean-clone run gives SIGNOFF PASS on both
+configurations with them still open. The machine must also have ngspice with the kit's OSDI models
 under PDK_ROOT, Verilator, Icarus Verilog, Yosys and Python 3.
 
 ```
@@ -174,6 +180,7 @@ make crossings  # the block testbenches at the crossings of the ranges, outside 
 make flow       # the SAR logic through the OpenROAD flow, printing its slacks
 make datasheet  # the datasheet's plots from the last sign-off run (after make test)
 make agree-trace  # the 64 to 65 transition at fast_hot against the model, outside CI
+make carry-trace  # every carry of bits 9 to 6 at every corner against the model, outside CI (hours)
 ```
 
 They build the logic and the layout from source first. `make test` installs
@@ -185,15 +192,17 @@ what it uses before it calls `make test`.
 
 `signoff/pending` lists every row that is not met and every part that is not
 built. `make test` prints it after the sign-off runs. Every row of the
-specification is built and met. One item of the project's own budget stays
-open:
+specification and every row of the project is built and met. Two items of the
+project's own stay open:
 
-- The comparator's offset sigma is 0.89 LSB (offset deck, 30 seeds at typ,
-  schematic comparator) against the 0.5 LSB that the plan gives preamp and
-  latch. Seven attempts are recorded in `doc/notes.rst`. The one that met it
-  slowed the preamp's recovery and broke the settle row. The converter's rows with
-  mismatch (conv_corners, conv_step) are met with it, and the model draws it
-  into every instance.
+- `macro_configuration`: `plasar_core` gets its own configuration once the
+  front end is drawn (review finding N4).
+- `power_first`: the plan asks the power run to start first in CI, and
+  signoff has no setting for the order of its runs (a `tool:` item).
+
+The crossings of the ranges (`make crossings`, outside CI) are recorded in
+`doc/crossings.rst` with their misses, and the carry trace (`make
+carry-trace`, outside CI) in `doc/model.rst`.
 
 Only the DAC array is drawn. The comparator, drivers, bootswitch and reset are
 schematics with estimated wire loads, and their layout is the next step of the
