@@ -17,8 +17,10 @@ slow_bcs      ss      1.08     -40      bcs   bcs
 fast_wcs      ff      1.32     125      wcs   wcs
 ============= ======= ======== ======== ===== =====
 
-Every figure is from the schematic, and the array is the schematic one in
-this configuration.
+In the first and second runs every block was a schematic, the array
+included. Since the third run (issue 11) the configuration simulates the
+drawn array's extraction, as ``signoff/plasar.toml`` does, and every other
+block is a schematic.
 
 First run
 ---------
@@ -60,7 +62,7 @@ leak           0.000            0.120            0.000            0.113
 track          -0.054           -0.020           -0.020           -0.063
 track_hold     0.000            0.005            0.000            0.006
 track_bound    -0.028           -0.037           -0.002           -0.037
-boot_stress (V) 0.078           0.071            0.069            0.076
+boot_stress V  0.078            0.071            0.069            0.076
 latch_decide   6.8              9.1              10.4             7.5
 latch_wrong    0                0                0                0
 sample_offset  -0.296           -0.246           -0.134           -0.378
@@ -71,3 +73,55 @@ The first run's reset_pedestal, leak, track and boot_stress figures were the
 same to the digits shown. sample_offset is held to 0.5 LSB here, while the
 sign-off row holds it to the 0.3 LSB systematic budget (see
 ``doc/notes.rst``).
+
+Third run: the released netlists of issue 11
+--------------------------------------------
+
+Issue 11 (review finding M4) reran the crossings on the released netlists,
+with the two-stage preamp, CH at 5.0 pF, the replica at 3.8 um, the real
+comparator loads in every front-end deck, the memory deck as a row, and
+sample_offset held to the sign-off limit of 0.3 LSB.
+
+The first attempt still used the schematic array. Four decks (track at every
+crossing, boot_stress at every crossing) ran past signoff's 30-minute
+time-out on a machine that carried about three times as many runs as cores,
+the memory deck stopped with "timestep too small" at the preamp's delay
+inverter (node DNB) on one search step at fast_hot_lv, and sample_offset
+missed: -0.54 LSB at fast_wcs and beyond -0.3 LSB at two more crossings. The
+replica is trimmed on the drawn array, whose wiring adds to VTOP's
+capacitance, so the schematic array leaves VTOP's pedestal larger than VH's.
+The configuration now simulates the drawn array, and the whole run was
+repeated on a lighter machine (``signoff run
+crossings/plasar_crossings.toml``, 565 s of spec time, SIGNOFF FAIL on the
+memory row alone):
+
+============== ================ ================ ================ ================
+row            slow_cold_hv     fast_hot_lv      slow_bcs         fast_wcs
+============== ================ ================ ================ ================
+comp_noise     0.071            0.153            0.083            0.131
+noise_band (%) 0.25             1.23             0.43             0.83
+settle (ns)    12.6             n/a              14.8             n/a
+reset_pedestal -0.118           -0.117           -0.097           -0.134
+leak           0.000            0.084            0.000            0.073
+track          -0.131           -0.043           -0.049           -0.142
+track_hold     0.000            0.003            0.000            0.003
+track_bound    0.000            -0.010           -0.038           -0.016
+boot_stress V  0.083            0.079            0.082            0.082
+latch_decide   5.7              7.7              8.9              6.3
+latch_wrong    0                0                0                0
+sample_offset  -0.157           -0.057           -0.007           -0.198
+memory         **0.156**        0                0.031            0
+============== ================ ================ ================ ================
+
+Figures are in LSB unless the row names a unit, and latch_decide is in ns.
+Every row but one is met with the sign-off limits.
+
+Miss: ``memory`` at slow_cold_hv is 0.156 LSB against 0.1 LSB. The shift is
+after the large trial below the input (shift_low_lsb), five steps of the
+search's 1/32 LSB, while the large trial above leaves none. At slow_cold, the
+sign-off corner with the same devices at 1.08 V, it is 0.063 LSB. At
+1.32 V the stages swing further into their clamps, and the second stage,
+which the equaliser leaves free, recovers through loads that the wcs
+resistor corner makes larger. No attempt on it has been made yet. The row
+stays in the crossings configuration, where it fails ``make crossings``, and
+the item is on the pending list (``crossings_memory``).

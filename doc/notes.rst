@@ -876,3 +876,13 @@ after the offset storage came in. It now sets the latch inputs to 0.4 V and
 the top plates and VH to VCM with ``.ic``, as the other decks do, and a copy
 of that run's deck with the same lines finished all five cases
 (stress_margin_v 0.083 V).
+
+Memory at the crossing slow_cold_hv
+-----------------------------------
+
+The crossings run of issue 11 (``doc/crossings.rst``, third run) found the
+memory row at 0.156 LSB at slow_cold_hv (ss, 1.32 V, -40 C, wcs passives),
+after the large trial below the input, against 0.1 LSB; at slow_cold it is
+0.063 LSB. The likely cause is the second stage's recovery, which no
+equaliser helps and which the higher supply and the wcs loads make slower.
+No attempt has been made yet, and the item is on the pending list.

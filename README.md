@@ -192,16 +192,19 @@ what it uses before it calls `make test`.
 
 `signoff/pending` lists every row that is not met and every part that is not
 built. `make test` prints it after the sign-off runs. Every row of the
-specification and every row of the project is built and met. Two items of the
-project's own stay open:
+specification and every row of the project is built and met. Three items of
+the project's own stay open:
 
 - `macro_configuration`: `plasar_core` gets its own configuration once the
   front end is drawn (review finding N4).
 - `power_first`: the plan asks the power run to start first in CI, and
   signoff has no setting for the order of its runs (a `tool:` item).
+- `crossings_memory`: at the crossing slow_cold_hv (ss, 1.32 V, -40 C, wcs
+  passives) the memory row reads 0.156 LSB against 0.1 LSB; at every
+  sign-off corner it is met (0.063 LSB at most).
 
 The crossings of the ranges (`make crossings`, outside CI) are recorded in
-`doc/crossings.rst` with their misses, and the carry trace (`make
+`doc/crossings.rst` with their one miss, and the carry trace (`make
 carry-trace`, outside CI) in `doc/model.rst`.
 
 Only the DAC array is drawn. The comparator, drivers, bootswitch and reset are
