@@ -143,7 +143,7 @@ bench         corner                                           CPU seconds
 model         slow_hot, with the offset sigma run              199
 agree_256     slow_hot, search points alone (11 points)        224
 agree_384     slow_hot, search points alone (9 points)         202
-carry_trace   every corner, 75 searches (estimate)             about 16,000
+carry_trace   every corner, 75 searches (issue 11's run)          26,485 (points alone)
 ============= ================================================ ===================
 
 The memory figure is the CPU time of ``signoff sim`` runs at each corner,

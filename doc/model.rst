@@ -304,33 +304,54 @@ Each corner writes ``carry_trace.csv``, and the target then joins them into
 difference, points, CPU) and prints it. The 767 to 768 search of review case
 R3 is one of its rows.
 
-The trace was checked on 256 and 384 at slow_hot, on the present circuits
-with the extracted array (run directly on a ``signoff sim`` run folder's
-header and cells, two points at a time). The memory deck was not written
-yet, so a stand-in deck that prints no memory was used, and the model
-figures below hold no memory.
+The trace ran in issue 11 on the released netlists: ``signoff sim
+signoff/plasar.toml carry_trace --corner C --samples 0`` at the five corners
+at once (the commands of ``make carry-trace``, started side by side rather
+than one after the other), then ``python3 -m model.carry_trace --collect
+build/carry_trace``. Every one of the 75 searches finished in 10 points,
+with no failure, in 26,485 s of CPU for the search points alone. The
+difference is the transistors less the model, in LSB:
 
-========= ========== ========== ========== ========== ====== ========
-corner    transition model      transistor difference points CPU (s)
-========= ========== ========== ========== ========== ====== ========
-slow_hot  255 to 256 255.958    253.912    -2.046     11     224
-slow_hot  383 to 384 383.958    383.467    -0.491     9      202
-========= ========== ========== ========== ========== ====== ========
+=========== ========== ========== ========== ========== ==========
+transition  typ        slow_hot   slow_cold  fast_hot   fast_cold
+=========== ========== ========== ========== ========== ==========
+511 to 512  -0.0104    -0.0104    +0.0104    -0.0104    +0.0104
+255 to 256  -0.0104    -0.0312    -0.0104    -0.0312    -0.0104
+767 to 768  -0.0104    -0.0938    -0.0729    +0.0312    +0.0104
+127 to 128  -0.0104    -0.0312    +0.0104    -0.0521    -0.0104
+383 to 384  -0.0104    -0.0521    -0.0521    +0.0104    +0.0104
+639 to 640  -0.0104    -0.0104    +0.0104    -0.0104    -0.0104
+895 to 896  -0.0104    -0.0521    -0.0521    +0.0521    +0.0104
+63 to 64    -0.0104    -0.0104    +0.0104    -0.0729    -0.0104
+191 to 192  -0.0104    -0.0521    -0.0312    -0.0104    +0.0104
+319 to 320  -0.0104    -0.0104    +0.0104    -0.0312    -0.0104
+447 to 448  -0.0104    -0.0521    -0.0312    +0.0104    +0.0104
+575 to 576  -0.0104    -0.0104    +0.0104    -0.0104    -0.0104
+703 to 704  -0.0104    -0.0521    -0.0312    +0.0104    +0.0104
+831 to 832  -0.0104    +0.0104    +0.0104    +0.0104    -0.0104
+959 to 960  -0.0104    -0.0521    -0.0312    +0.0729    +0.0104
+=========== ========== ========== ========== ========== ==========
 
-Both carries come early on transistors, as review finding M2 found, and the
-difference is the memory that the model still lacks. The 255 to 256 search
-stepped its bracket out twice. A point took 20 s of CPU at 256 and 22 s at
-384. Scaled by the length of each point, a corner's 15 searches at 10 points
-come to about 3200 s of CPU, so the whole trace takes about 16,000 s (4.4
-hours) of CPU, plus one point for each LSB that a carry lies beyond the
-bracket, and about 1.5 hours of wall time at three points at a time on an
-otherwise idle machine.
+The largest difference is -0.094 LSB, at 767 to 768 at slow_hot (review
+case R3's transition), and every one is within 0.1 LSB. The steps of 0.0104
+LSB come from the search's last bracket (0.03 LSB, three points a round).
+The model carries the memory deck's shifts after the large trials (0.0625
+LSB after the trial below the input at slow_cold, none elsewhere), which
+account for the model's higher figure at slow_cold's 768, 384 and 896. The
+slow_hot column leans negative, that is the transistors decide a little
+early after a trial, by up to 0.052 LSB at most carries (0.094 LSB at
+768), while the memory deck, which resolves 1/32 LSB, reads no shift there.
+
+Before the memory fix the same trace, checked on 256 and 384 at slow_hot
+with a stand-in memory deck that printed no memory, gave -2.046 and -0.491
+LSB (review finding M2).
 
 Planted fault
 -------------
 
-``tests/faults/preamp_tail_finger_width.patch`` draws the preamp's tail
-mirror with the width of one finger in place of the whole device. The tail
-then carries about 2.5 uA, the comparator noise at the input rises to
-0.594 LSB, and the model's median SNDR falls to 54.2 dB, which fails the sndr
-row (run in a copy of the project with ``signoff sim`` at slow_hot).
+``tests/faults/preamp_tail_finger_width.patch`` draws the first preamp
+stage's tail mirror with the width of one finger in place of the whole
+device. The tail then carries about 2.3 uA, the comparator noise at the input
+rises to 0.501 LSB, and the model's median SNDR falls to 55.2 dB, which fails
+the sndr row (the faults check of the full ``signoff run`` of issue 11, at
+slow_hot).

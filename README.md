@@ -180,7 +180,7 @@ make crossings  # the block testbenches at the crossings of the ranges, outside 
 make flow       # the SAR logic through the OpenROAD flow, printing its slacks
 make datasheet  # the datasheet's plots from the last sign-off run (after make test)
 make agree-trace  # the 64 to 65 transition at fast_hot against the model, outside CI
-make carry-trace  # every carry of bits 9 to 6 at every corner against the model, outside CI (hours)
+make carry-trace  # every carry of bits 9 to 6 at every corner against the model, outside CI (about 7 hours of CPU)
 ```
 
 They build the logic and the layout from source first. `make test` installs
