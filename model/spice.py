@@ -100,9 +100,6 @@ MEMORY = tuple(name for name in FRONT_END if name.startswith("memory_"))
 # own front end. The comparator's part is their mean less the sample offset.
 # The offset deck's nominal reading differed from it by up to 0.11 LSB at
 # the slow corners (doc/model.rst), so that deck gives the sigma alone.
-DERIVED = {
-    "comparator_offset_lsb": ("front_offset_high_lsb", "front_offset_low_lsb", "sample_offset_lsb"),
-}
 # The offset deck's own figure holds the pedestal left by the replica, whose
 # mismatch belongs in the sigma.
 OFFSET_SIGMA = ("offset", "offset_lsb")
@@ -120,6 +117,13 @@ def comparator_offset(front):
     return -in_situ - front["sample_offset_lsb"]
 
 
+# Each derived figure: the deck figures that it needs, and how it is made of them.
+DERIVED = {
+    "comparator_offset_lsb": (("front_offset_high_lsb", "front_offset_low_lsb", "sample_offset_lsb"),
+                              comparator_offset),
+}
+
+
 def front_end(header, netlist, folder, ngspice="ngspice", wanted=tuple(FRONT_END) + tuple(DERIVED), decks=DECKS):
     """Comparator noise, offset and memory and the sampled input's offset, all in LSB at the converter input.
 
@@ -131,7 +135,7 @@ def front_end(header, netlist, folder, ngspice="ngspice", wanted=tuple(FRONT_END
         raise SimulationError(f"no deck gives {', '.join(unknown)}")
     needed = []
     for figure in wanted:
-        for name in DERIVED.get(figure, (figure,)):
+        for name in DERIVED[figure][0] if figure in DERIVED else (figure,):
             if name not in needed:
                 needed.append(name)
     by_bench = {}
@@ -143,8 +147,9 @@ def front_end(header, netlist, folder, ngspice="ngspice", wanted=tuple(FRONT_END
         text = bench_deck(pathlib.Path(decks) / f"{bench}.sp", header, netlist)
         values = figures(run(bench, text, folder / bench, ngspice), [name for _, name in pairs], f"the {bench} deck")
         found.update({figure: values[name] for figure, name in pairs})
-    if "comparator_offset_lsb" in wanted:
-        found["comparator_offset_lsb"] = comparator_offset(found)
+    for figure in wanted:
+        if figure in DERIVED:
+            found[figure] = DERIVED[figure][1](found)
     return found
 
 
