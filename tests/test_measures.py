@@ -122,26 +122,43 @@ def test_crossings_keep_their_direction():
 
 
 MSB, SWAP, HEIGHT = 100e-9, 162.5e-9, 0.44
+DOWN_MSB, DOWN_SWAP, DOWN_HEIGHT = 97.5e-9, 160e-9, 0.40
+CLOCK = 62.5e-9
+BIT8 = 193.75e-9
+SETTLE_COLUMNS = ["time", "g9", "g8_down", "clkc", "vtop", "vh", "vtop_ref", "vh_ref",
+                  "vtop_down", "vh_down", "vtop_dref", "vh_dref"]
 
 
-def settle_table(path, tau, lag=0.0, lag_tau=10e-9, sign=1, step=0.05e-9, stop=240e-9, clock=True):
-    """The step pair: VTOP rises by HEIGHT at MSB and falls by half of it at SWAP.
+def step_pair(time, msb, swap, tau, height, lag, lag_tau):
+    """VTOP and VH of a pair and its copy: the MSB step of height, then half of it back."""
+    rise = 1 - math.exp(-(time - msb) / tau) if time >= msb else 0.0
+    fall = 1 - math.exp(-(time - swap) / tau) if time >= swap else 0.0
+    dip = lag * math.exp(-(time - swap) / lag_tau) if time >= swap else 0.0
+    return 0.45 + height * (rise - fall / 2), 0.45 - dip, 0.45 + height / 2 * rise, 0.45
 
-    The reference copy steps by half at MSB. VH of the pair copy dips by lag
-    at SWAP and recovers with lag_tau, as a lagging VH would.
+
+def settle_table(path, tau, down_tau=None, lag=0.0, down_lag=0.0, lag_tau=10e-9, sign=1, down_sign=-1,
+                 down_height=DOWN_HEIGHT, step=0.05e-9, stop=240e-9, clock_from=MSB):
+    """Both step pairs and their copies.
+
+    The up pair steps by sign * HEIGHT at MSB and back by half of it at SWAP,
+    the down pair by down_sign * down_height, 2.5 ns earlier, so a pair judged
+    at the other's edges is off by that much. The copies step by half at the
+    first edge. A pair's VH dips by lag at its second step and recovers with
+    lag_tau, as a lagging VH would. CLKC runs from clock_from.
     """
-    columns = {name: [] for name in ["time", "g9", "clkc", "vtop", "vh", "vtop_ref", "vh_ref"]}
+    down_tau = tau if down_tau is None else down_tau
+    columns = {name: [] for name in SETTLE_COLUMNS}
     for index in range(int(stop / step) + 1):
         time = index * step
-        rise = 1 - math.exp(-(time - MSB) / tau) if time >= MSB else 0.0
-        fall = 1 - math.exp(-(time - SWAP) / tau) if time >= SWAP else 0.0
         columns["time"].append(time)
         columns["g9"].append(0.0 if MSB <= time < SWAP else VDD)
-        columns["clkc"].append(VDD if clock and time >= MSB and (time - MSB) % 62.5e-9 >= 31.25e-9 else 0.0)
-        columns["vtop"].append(0.45 + sign * HEIGHT * (rise - fall / 2))
-        columns["vh"].append(0.45 - (lag * math.exp(-(time - SWAP) / lag_tau) if time >= SWAP else 0.0))
-        columns["vtop_ref"].append(0.45 + sign * HEIGHT / 2 * rise)
-        columns["vh_ref"].append(0.45)
+        columns["g8_down"].append(VDD if DOWN_MSB <= time < DOWN_SWAP else 0.0)
+        columns["clkc"].append(VDD if time >= clock_from and (time - MSB) % CLOCK >= CLOCK / 2 else 0.0)
+        up = step_pair(time, MSB, SWAP, tau, sign * HEIGHT, lag, lag_tau)
+        down = step_pair(time, DOWN_MSB, DOWN_SWAP, down_tau, down_sign * down_height, down_lag, lag_tau)
+        for name, value in zip(SETTLE_COLUMNS[4:], up + down):
+            columns[name].append(value)
     return write_table(path, columns)
 
 
@@ -150,56 +167,114 @@ def run_settle(path, capsys):
     return figures(capsys.readouterr().out)
 
 
+def fails_settle(path, capsys):
+    code = settle_time.main(["--table", str(path), "--vdd", str(VDD)])
+    output = capsys.readouterr()
+    assert code == 2 and output.out == ""
+    return output.err
+
+
 def test_settle_of_exponential_steps(tmp_path, capsys):
     found = run_settle(settle_table(tmp_path / "settle.txt", 2e-9), capsys)
-    assert found["msb_step_mv"] == pytest.approx(440, rel=1e-3)
-    assert found["t_vtop_ns"] == pytest.approx(2 * math.log(1024), rel=0.02)
-    assert found["t_vtop_vh_ns"] == pytest.approx(2 * math.log(512), rel=0.02)
+    assert found["msb_step_up_mv"] == pytest.approx(440, rel=1e-3)
+    assert found["msb_step_down_mv"] == pytest.approx(-400, rel=1e-3)
+    for direction in ("up", "down"):
+        assert found[f"t_vtop_{direction}_ns"] == pytest.approx(2 * math.log(1024), rel=0.02)
+        assert found[f"t_vtop_vh_{direction}_ns"] == pytest.approx(2 * math.log(512), rel=0.02)
+        assert found[f"t_settle_{direction}_ns"] == found[f"t_vtop_{direction}_ns"]
+        assert abs(found[f"residue_{direction}_lsb"]) < 1e-3
     assert found["t_settle_ns"] == found["t_vtop_ns"]
     assert abs(found["residue_lsb"]) < 1e-3
 
 
 def test_settle_scales_with_tau(tmp_path, capsys):
     found = run_settle(settle_table(tmp_path / "settle.txt", 4e-9), capsys)
+    assert found["t_vtop_up_ns"] == pytest.approx(4 * math.log(1024), rel=0.02)
+    assert found["t_vtop_down_ns"] == pytest.approx(4 * math.log(1024), rel=0.02)
     assert found["t_vtop_ns"] == pytest.approx(4 * math.log(1024), rel=0.02)
 
 
+def test_settle_takes_the_slower_direction(tmp_path, capsys):
+    slow, fast = 4 * math.log(1024), 2 * math.log(1024)
+    for up_tau, down_tau, slower in ((4e-9, 2e-9, "up"), (2e-9, 4e-9, "down")):
+        found = run_settle(settle_table(tmp_path / "settle.txt", up_tau, down_tau=down_tau), capsys)
+        faster = "down" if slower == "up" else "up"
+        assert found[f"t_vtop_{slower}_ns"] == pytest.approx(slow, rel=0.02)
+        assert found[f"t_vtop_{faster}_ns"] == pytest.approx(fast, rel=0.02)
+        assert found["t_vtop_ns"] == found[f"t_vtop_{slower}_ns"]
+        assert found["t_settle_ns"] == found[f"t_settle_{slower}_ns"] == found[f"t_vtop_{slower}_ns"]
+        assert found["t_vtop_vh_ns"] == found[f"t_vtop_vh_{slower}_ns"]
+
+
 def test_lagging_vh_sets_the_later_time_and_the_residue(tmp_path, capsys):
-    lsb = HEIGHT / 512
-    for lag in (2e-3, -2e-3):
-        found = run_settle(settle_table(tmp_path / "settle.txt", 2e-9, lag=lag, lag_tau=20e-9), capsys)
-        expected = 20 * math.log(2e-3 / (lsb / 2))
-        assert found["t_vtop_vh_ns"] == pytest.approx(expected, rel=0.02)
-        assert found["t_settle_ns"] == found["t_vtop_vh_ns"] > found["t_vtop_ns"]
-        residue = lag * math.exp(-31.25 / 20) / lsb
-        assert found["residue_lsb"] == pytest.approx(residue, rel=0.02)
+    cases = (("up", HEIGHT, BIT8 - SWAP), ("down", DOWN_HEIGHT, BIT8 - DOWN_SWAP))
+    for direction, height, delay in cases:
+        other = "down" if direction == "up" else "up"
+        lsb = height / 512
+        for lag in (2e-3, -2e-3):
+            lags = {"lag": lag} if direction == "up" else {"down_lag": lag}
+            found = run_settle(settle_table(tmp_path / "settle.txt", 2e-9, lag_tau=20e-9, **lags), capsys)
+            expected = 20 * math.log(2e-3 / (lsb / 2))
+            assert found[f"t_vtop_vh_{direction}_ns"] == pytest.approx(expected, rel=0.02)
+            assert found[f"t_vtop_vh_{other}_ns"] == pytest.approx(2 * math.log(512), rel=0.02)
+            assert found["t_settle_ns"] == found["t_vtop_vh_ns"] == found[f"t_vtop_vh_{direction}_ns"]
+            assert found["t_settle_ns"] > found["t_vtop_ns"]
+            residue = lag * math.exp(-delay / 20e-9) / lsb
+            assert found[f"residue_{direction}_lsb"] == pytest.approx(residue, rel=0.02)
+            assert abs(found[f"residue_{other}_lsb"]) < 1e-3
+            assert found["residue_lsb"] == found[f"residue_{direction}_lsb"]
 
 
-def test_settle_refuses_a_falling_step(tmp_path):
-    path = settle_table(tmp_path / "settle.txt", 2e-9, sign=-1)
-    assert settle_time.main(["--table", str(path), "--vdd", str(VDD)]) == 2
+def test_residue_keeps_the_sign_of_the_larger(tmp_path, capsys):
+    for lag, down_lag, larger in ((2e-3, -3e-3, "down"), (-3e-3, 2e-3, "up")):
+        path = settle_table(tmp_path / "settle.txt", 2e-9, lag=lag, down_lag=down_lag, lag_tau=20e-9)
+        found = run_settle(path, capsys)
+        assert found["residue_up_lsb"] * found["residue_down_lsb"] < 0
+        assert found["residue_lsb"] == found[f"residue_{larger}_lsb"] < 0
 
 
-def test_settle_without_input_fails(tmp_path):
-    assert settle_time.main(["--table", str(tmp_path / "absent.txt"), "--vdd", "1.2"]) == 2
-    flat = write_table(tmp_path / "flat.txt", {"time": [0, 1e-9, 2e-9], "g9": [VDD] * 3, "clkc": [0] * 3,
-                                               "vtop": [0.45] * 3, "vh": [0.45] * 3, "vtop_ref": [0.45] * 3,
-                                               "vh_ref": [0.45] * 3})
-    assert settle_time.main(["--table", str(flat), "--vdd", "1.2"]) == 2
-    unclocked = settle_table(tmp_path / "unclocked.txt", 2e-9, clock=False)
-    assert settle_time.main(["--table", str(unclocked), "--vdd", "1.2"]) == 2
-    short = settle_table(tmp_path / "short.txt", 2e-9, stop=200e-9)
-    assert settle_time.main(["--table", str(short), "--vdd", "1.2"]) == 2
+def test_settle_refuses_a_step_in_the_wrong_direction(tmp_path, capsys):
+    error = fails_settle(settle_table(tmp_path / "settle.txt", 2e-9, sign=-1), capsys)
+    assert "up pair" in error and "must rise" in error
+    error = fails_settle(settle_table(tmp_path / "settle.txt", 2e-9, down_sign=1), capsys)
+    assert "down pair" in error and "must fall" in error
+    error = fails_settle(settle_table(tmp_path / "settle.txt", 2e-9, down_height=0.045), capsys)
+    assert "down pair" in error and "-45.0 mV" in error
+    run_settle(settle_table(tmp_path / "settle.txt", 2e-9, down_height=0.055), capsys)
 
 
-def test_settle_with_a_garbled_table_fails(tmp_path):
+def test_settle_without_input_fails(tmp_path, capsys):
+    fails_settle(tmp_path / "absent.txt", capsys)
+    flat = {name: [0.45] * 3 for name in SETTLE_COLUMNS}
+    flat.update(time=[0, 1e-9, 2e-9], g9=[VDD] * 3, g8_down=[0] * 3, clkc=[0] * 3)
+    fails_settle(write_table(tmp_path / "flat.txt", flat), capsys)
+    fails_settle(settle_table(tmp_path / "unclocked.txt", 2e-9, clock_from=math.inf), capsys)
+    late = fails_settle(settle_table(tmp_path / "late.txt", 2e-9, clock_from=170e-9), capsys)
+    assert "did not rise between the two steps" in late
+    fails_settle(settle_table(tmp_path / "short.txt", 2e-9, stop=200e-9), capsys)
+
+
+def test_settle_needs_both_pairs(tmp_path, capsys):
+    path = settle_table(tmp_path / "settle.txt", 2e-9)
+    table = read_table(path)
+    for name in ("vtop_down", "vh_dref", "g8_down"):
+        fails_settle(write_table(tmp_path / "partial.txt", {key: values for key, values in table.items()
+                                                            if key != name}), capsys)
+    held = dict(table, g8_down=[0.0] * len(table["time"]))
+    assert "never rose" in fails_settle(write_table(tmp_path / "held.txt", held), capsys)
+    unreturned = dict(table, g8_down=[VDD if time >= DOWN_MSB else 0.0 for time in table["time"]])
+    assert "return of B8's gate" in fails_settle(write_table(tmp_path / "unreturned.txt", unreturned), capsys)
+
+
+def test_settle_with_a_garbled_table_fails(tmp_path, capsys):
     path = settle_table(tmp_path / "settle.txt", 2e-9)
     lines = path.read_text().splitlines()
-    path.write_text("\n".join([lines[0].replace("vh_ref", "vhref")] + lines[1:]) + "\n")
-    assert settle_time.main(["--table", str(path), "--vdd", "1.2"]) == 2
+    for old, new in (("vh_ref", "vhref"), ("vh_dref", "vhdref")):
+        path.write_text("\n".join([lines[0].replace(old, new)] + lines[1:]) + "\n")
+        fails_settle(path, capsys)
     lines[400] = lines[400].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")
-    assert settle_time.main(["--table", str(path), "--vdd", "1.2"]) == 2
+    fails_settle(path, capsys)
 
 
 def test_time_must_rise(tmp_path):
