@@ -18,7 +18,8 @@ conv          err_lsb, first_diff, step_err_lsb,        conv_typ, conv_corners, 
 comp          noise_lsb (1 GHz and 10 GHz), gain,       comp_noise, noise_band          every corner
               cratio, tail margin
 settle        t_settle_ns, t_vtop_ns, t_vtop_vh_ns,     settle                          slow_cold
-              residue_lsb
+              residue_lsb, each also for the up and
+              the down pair, msb_step of each pair
 power         i_total_ua                                power                           typ
 reset         pedestal_lsb, steps of VTOP, VH and VX,   reset_pedestal                  every corner
               r_top_ohm
@@ -68,14 +69,61 @@ decisions too, and holding CLKC low moved its reading by 0.003 LSB at
 slow_cold. boot_stress holds CLKC low, because no decision sets a device
 voltage there.
 
-The settle testbench runs two front ends on their own supplies. One takes
-the step pair (+512 LSB at cycle 3, then -256 LSB at cycle 4), the other
-takes code 256 at cycle 3 and holds it. ``benches/settle_time.py`` prints
-t_vtop_ns (VTOP from the first step until the bit-9 decision, against its
-value at cycle 4), t_vtop_vh_ns (VTOP - VH from the second step over 60 ns,
-against the held copy), their later as t_settle_ns, and residue_lsb (VTOP -
-VH less the copy's at the bit-8 decision). One LSB at the top plate is the
-MSB step over 512.
+The settle testbench runs four front ends in one transient run, each on its
+own supplies. They form two step pairs, each with a copy that holds the
+pair's second code, because the settle row names no input and so must hold
+for an MSB step in either direction.
+
+The up pair starts with every plate at VREFN, as for an input of 0 V. It
+goes +512 LSB at cycle 3 (B9 to VREFP) and -256 LSB at cycle 4 (B9 back to
+VREFN, B8 to VREFP), and its copy takes code 256 at cycle 3. The down pair
+starts as for a full-scale input, with B9..B4 and BX at VREFP and B3..B0 at
+VREFN. At cycle 3 every plate but B9 goes to VREFN (-512 LSB), at cycle 4 B8
+goes back to VREFP (+256 LSB), and its copy takes code 768 at cycle 3.
+B7..B4 and BX share one gate control in the deck.
+
+``benches/settle_time.py`` finds each pair's steps from the edges of its
+gate control (g9 for the up pair, g8_down for the down pair) and prints the
+figures below. One LSB at the top plate is the pair's MSB step over 512.
+
+=================== =================== ============= ===========================================
+up pair             down pair           worst         figure
+=================== =================== ============= ===========================================
+msb_step_up_mv      msb_step_down_mv                  VTOP's MSB step, negative for the down pair
+t_vtop_up_ns        t_vtop_down_ns      t_vtop_ns     VTOP from the first step until the bit-9
+                                                      decision, against its value at cycle 4
+t_vtop_vh_up_ns     t_vtop_vh_down_ns   t_vtop_vh_ns  VTOP - VH from the second step over 60 ns,
+                                                      against the held copy
+t_settle_up_ns      t_settle_down_ns    t_settle_ns   the later of the two times
+residue_up_lsb      residue_down_lsb    residue_lsb   VTOP - VH less the copy's at the bit-8
+                                                      decision
+=================== =================== ============= ===========================================
+
+The worst time is the largest of both pairs, and the worst residue is the
+one of larger magnitude, with its sign. The settle row judges t_settle_ns.
+A VTOP that is still outside 0.5 LSB at the bit-9 decision reads the whole
+window, about 31.3 ns. The script fails unless the up pair's MSB step rises
+and the down pair's falls, each by at least 50 mV, and it fails on a missing
+column, a missing edge or a waveform that ends before a window does.
+
+Two ``signoff sim`` runs of the settle bench, one at slow_cold and one at
+typ, on the 8-core machine shared with other runs, give the figures below.
+They come from the extracted DAC array with the other blocks as schematics.
+
+========= ====== ============== ========= ============== ========= ==========
+corner    pair   MSB step (mV)  VTOP (ns) VTOP - VH (ns) settled   residue
+                                                         (ns)      (LSB)
+========= ====== ============== ========= ============== ========= ==========
+slow_cold up     416.1          13.15     11.4           13.15     0.009
+slow_cold down   -407.3         31.3      31.65          31.65     0.481
+typ       up     413.5          12.9      7.65           12.9      0.011
+typ       down   -402.1         31.25     29.65          31.25     0.463
+========= ====== ============== ========= ============== ========= ==========
+
+The down pair misses 30 ns at both corners, so the settle row is missed at
+slow_cold with t_settle_ns = 31.65 ns. At slow_cold its VTOP is still 5.7 LSB
+from its final value 30 ns after the MSB trial, and 5.3 LSB at the bit-9
+decision.
 
 CPU time
 --------
@@ -98,7 +146,7 @@ boot_stress   slow_cold, fast_cold                             about 195 each
 track         slow_cold                                        118
 sample_offset typ                                              23
 leak          fast_hot                                         34
-settle        slow_cold                                        14
+settle        slow_cold, four front ends                       33
 reset         typ                                              8
 
 boot_stress   fast_cold                                        138
@@ -121,12 +169,14 @@ layout_rules  none                                             about 2
 The six front-end decks changed with the real comparator loads (boot_stress,
 track, sample_offset, leak, settle and reset) were timed again as the user
 CPU time of ``signoff sim`` on one corner each, and boot_stress as half of a
-run of both corners, on a machine shared with other runs. Before the change
-they took 138 s (boot_stress at fast_cold alone), 98 s, 13 to 14 s, 14 s,
-5 s and 3 to 4 s in the sign-off run. The boot_stress row now runs at two
-corners and with a fifth case, so it adds about 250 s of CPU. Over the
-corners of their rows the six decks take about 830 s of CPU, against about
-430 s before.
+run of both corners, on a machine shared with other runs. The settle time
+is that of the ``signoff sim`` run at slow_cold whose figures are given
+under the settle testbench (32.7 s, and 32.4 s for the run at typ). Before
+the change they took 138 s (boot_stress at fast_cold alone), 98 s, 13 to
+14 s, 14 s, 5 s and 3 to 4 s in the sign-off run. The boot_stress row now
+runs at two corners and with a fifth case, so it adds about 250 s of CPU.
+Over the corners of their rows the six decks take about 850 s of CPU,
+against about 430 s before.
 
 The benches added for the comparator's memory were timed in CPU seconds on a
 busy machine, with two ngspice runs at a time (``doc/model.rst``). The carry
