@@ -11,10 +11,13 @@ XMT4 TAIL2 IBIAS VDD VDD sg13_lv_pmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=53.64u 
 
 * first stage
 * The input pair sits in its own n-well tied to the tail. Its offset is
-* stored at the outputs, so the pair is sized for noise and for its gate load
-* on VTOP and VH.
-XM1 OUT1N INP TAIL TAIL sg13_lv_pmos w=128u l=0.5u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u
-XM2 OUT1P INN TAIL TAIL sg13_lv_pmos w=128u l=0.5u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u
+* stored at the outputs, so it is sized for noise at the least gate area.
+* A full-scale MSB trial takes VTOP near VSS and puts XM1 in triode, so its
+* channel follows OUT1N, which settles through the 43 kohm load. VTOP then
+* follows through XM1's gate. At 128/0.5 um VTOP was still 5.8 LSB off 30 ns
+* after the trial at slow_cold (settle, down pair).
+XM1 OUT1N INP TAIL TAIL sg13_lv_pmos w=32u l=0.25u ng=4 as=6.72p ad=6.08p ps=37.68u pd=33.52u
+XM2 OUT1P INN TAIL TAIL sg13_lv_pmos w=32u l=0.25u ng=4 as=6.72p ad=6.08p ps=37.68u pd=33.52u
 
 * loads, 43 kohm sets the output level near 0.4 V, low enough for the
 * second stage's tail at slow_cold
