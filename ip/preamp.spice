@@ -13,9 +13,9 @@ XMT4 TAIL2 IBIAS VDD VDD sg13_lv_pmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=53.64u 
 * The input pair sits in its own n-well tied to the tail. Its offset is
 * stored at the outputs, so it is sized for noise at the least gate area.
 * A full-scale MSB trial takes VTOP near VSS and puts XM1 in triode, so its
-* channel follows OUT1N, which settles through the 43 kohm load. VTOP then
-* follows through XM1's gate. At 128/0.5 um VTOP was still 5.8 LSB off 30 ns
-* after the trial at slow_cold (settle, down pair).
+* channel follows OUT1N, which settles through the 43 kohm load, and VTOP
+* follows through XM1's gate. A larger gate area missed settle's down pair
+* (see doc/notes).
 XM1 OUT1N INP TAIL TAIL sg13_lv_pmos w=32u l=0.25u ng=4 as=6.72p ad=6.08p ps=37.68u pd=33.52u
 XM2 OUT1P INN TAIL TAIL sg13_lv_pmos w=32u l=0.25u ng=4 as=6.72p ad=6.08p ps=37.68u pd=33.52u
 
@@ -90,15 +90,17 @@ XMN4 EQ DD VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1
 
 * equaliser at the start of RST
 * EQR is high from RST rising until RD, RST through about 135 kohm on
-* 580 fF, crosses the inverter threshold: 56 to 86 ns over the corners.
+* 296 fF, crosses the inverter threshold: 28 to 43 ns over the corners.
 * The sampling edge kicks the first stage into its limit, and at the slow
 * corners the stored offset had not settled from there by the end of RST,
 * which left 0.13 LSB that depended on the last trial (see doc/notes).
-* Longer (24 um) released too late at slow_hot.
+* The second stage must settle after release, before RST falls. With
+* 580 fF (79 ns at slow_hot) its stored offset was still moving, and the
+* first conversion after reset, which has no pulse, read 0.1 LSB apart.
 XMR1 RSTB RST VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMR2 RSTB RST VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XRR RST RD VSS rppd w=1u l=520u b=0
-XCR RD VSS cap_cmim w=19.7u l=19.7u
+XCR RD VSS cap_cmim w=14u l=14u
 * EQR = NOR(RSTB, RD)
 XMR3 EQRM RSTB VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMR4 EQR RD EQRM VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
