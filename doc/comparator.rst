@@ -27,9 +27,15 @@ issue).
 Preamplifier
 ------------
 
-First stage. The input pair is two PMOS of W/L = 128/0.5 um (16 fingers of
-8 um) in their own n-well tied to the tail, sized for noise and for its gate
-load on VTOP and VH. Its offset no longer needs area, because it is stored.
+First stage. The input pair is two PMOS of W/L = 32/0.25 um (4 fingers of
+8 um) in their own n-well tied to the tail. Its offset is stored, so it needs
+no area, and the pair is sized for noise at the least gate area. At 9.4 uA a
+side the short L keeps it near weak inversion. The gate area matters because
+of the MSB trial of an input above mid-scale, which takes VTOP near VSS. XM1
+then takes the whole tail and sits in triode, so its channel follows OUT1N,
+which settles through the 43 kohm load once the equaliser opens, and VTOP
+follows through XM1's gate. Both the coupling and the time constant scale
+with the pair's gate area (``doc/notes.rst``).
 The tail mirrors IBIAS by 15/8 (18.75 uA) from a diode of 8 fingers of
 5/1 um. The loads are rppd resistors of 1 x 163 um (about 43 kohm), so the
 outputs OUT1P/OUT1N sit near 0.4 V, low enough for the second stage's tail
@@ -79,13 +85,17 @@ and shorting them after every decision put 0.34 LSB of mean offset on the
 decisions at slow_cold (attempt 11 in ``doc/notes.rst``).
 
 Equaliser at the start of RST. XMQ2, the same switch, shorts the first
-stage's outputs from RST rising for 56 to 86 ns over the corners (RST
-through the same rppd on a 19.7 x 19.7 um cap_cmim, 585 fF, into a NOR with
+stage's outputs from RST rising for 28 to 43 ns over the corners (RST
+through the same rppd on a 14 x 14 um cap_cmim, 296 fF, into a NOR with
 RST inverted). The sampling edge before it kicks the first stage into its
 clamp, and at the slow corners the stored offset had not settled from there
 when RST fell, so the stored value depended on the last trial of the
-conversion before by up to 0.13 LSB (P3 below). With a 24 um cap the pulse
-lasted 75 to 115 ns, too close to RST falling at slow_hot.
+conversion before by up to 0.13 LSB (P3 below). The pulse must also end
+early enough for both stages to settle to their stored offset before RST
+falls 125 ns after it rose. With a 19.7 um cap (79 ns at slow_hot) the
+second stage was still moving when RST fell, and the first conversion after
+reset, which gets no pulse because RD cannot discharge in the precharge
+cycle, read about 0.15 LSB apart from the later ones (``doc/notes.rst``).
 
 The first decision of a conversion. The logic raises CLKC in the low half of
 cycle 2 as well (``doc/logic.rst``). That decision is never read, and its

@@ -886,3 +886,82 @@ after the large trial below the input, against 0.1 LSB; at slow_cold it is
 0.063 LSB. The likely cause is the second stage's recovery, which no
 equaliser helps and which the higher supply and the wcs loads make slower.
 No attempt has been made yet, and the item is on the pending list.
+
+The MSB trial of an input above mid-scale
+-----------------------------------------
+
+The settle deck started every plate at VREFN, as for an input of 0 V, so its
+MSB trial only ever took VTOP up. For an input above mid-scale the trial takes
+VTOP down instead, to about 0.03 V at full scale. The deck now has a second
+step pair that starts from a full-scale input's plate levels. With the input
+pair at 128/0.5 um that pair missed the settle row by far at slow_cold: VTOP
+was still 5.77 LSB from its final value 30 ns after the trial and came within
+0.5 LSB only after 57.3 ns, while the up pair took 13.15 ns. Every other
+corner was alike (7.8 LSB off at 30 ns at fast_hot).
+
+The cause is the preamp's VTOP device XM1. With its gate near VSS it takes
+the whole tail and sits in triode, so its channel and TAIL follow OUT1N. The
+equaliser holds OUT1N near 0.53 V for the first 12 ns after the trial, and
+once it opens OUT1N climbs to 0.65 V through the 43 kohm load with a time
+constant of about 20 ns, much of it XM1's own gate capacitance. VTOP follows
+through that gate by about a tenth. An upward step turns XM1 off instead.
+
+The attempts ran in a scratch copy of the settle deck with both pairs, at
+slow_cold and fast_hot on the extracted array. The table gives the down
+pair's VTOP time until the bit-9 decision (31.2 ns means that VTOP had not
+settled by then) and its error 30 ns after the trial.
+
+======= ============================================== ==================== ==================== ======
+attempt what was tried                                 slow_cold            fast_hot             status
+======= ============================================== ==================== ==================== ======
+1       input pair 128/0.5 um, as released             31.2 ns (-5.77 LSB)  31.2 ns (-7.84 LSB)  missed
+2       first-stage clamps of 10/0.5 um                31.2 ns (-3.17 LSB)  31.2 ns (-4.33 LSB)  missed
+3       PMOS cascodes (64/0.5 um) on the pair's        16.8 to 17.2 ns      23.5 to 31.2 ns      missed
+        drains, gate at an ideal 0.28 to 0.38 V
+4       input pair 32/0.5 um                           27.3 ns (-0.37 LSB)  30.4 ns (-0.53 LSB)  missed
+5       input pair 32/0.25 um                          18.1 ns (-0.07 LSB)  20.9 ns (-0.19 LSB)  met
+======= ============================================== ==================== ==================== ======
+
+Wider clamps lower the level that OUT1N climbs to, but cost gain at fast_hot
+(25.1 against 30.6 with 10 um). The cascodes hold XM1's drain, but at 1.08 V
+the cascode's source has a window of about 60 mV between the pair's
+saturation at balance and its own with the whole tail, and it broke the up
+pair: VTOP - VH was still 0.86 LSB off the copy at the bit-8 decision at
+slow_cold, and VTOP took 25 ns at fast_hot. Attempts 4 and 5 cut the gate area, which sets both
+the coupling and the time constant. The pair's offset is stored, so it needs
+no area, and at 9.4 uA a side a shorter L keeps it nearer weak inversion than
+a narrower W does. At 32/0.5 um the preamp gain at fast_hot fell to 24.7 and
+comp_noise rose to 0.181 LSB, at 32/0.25 um they are 25.8 and 0.177 LSB. At
+32/0.13 um the pair's VSG rose so far that the first tail kept only 35 mV of
+margin at slow_cold (``comp``). Attempt 5 is the released pair.
+
+The smaller pair also loads VTOP less, so the full-scale first trial takes
+VTOP closer to VSS (21.5 mV against 51.8 mV at fast_hot) and the off VTOP
+switch leaks more: the leak row reads 0.183 LSB against 0.084 LSB before, with
+the 0.25 LSB limit.
+
+The first conversion after reset and the RST-start equaliser
+------------------------------------------------------------
+
+With the input pair at 32/0.25 um the full sign-off run missed conv_first at
+slow_hot in mismatch sample 3: the first conversion of 65.5 LSB read 66 and
+the second 65. Scratch copies of that run's deck (two conversions each) put
+the first conversion's transition between 65.3 and 65.4 LSB and the later
+ones' between 65.50 and 65.55 LSB. The pair at 128/0.5 um on the same seed
+gave 65.30 to 65.35 and 65.45 to 65.50 LSB, so the shift of about 0.15 LSB
+was there before, and the new draw only moved the transition across the
+input.
+
+The cause is the equaliser at the start of RST. It lasted 79 ns at
+slow_hot, and RST falls 125 ns after it rises, so the second stage was
+still settling toward its stored offset when RST fell (38 mV of a final
+43 mV at its outputs) and kept moving afterwards. The first conversion gets
+no equaliser pulse, because the precharge cycle is too short for RD to
+discharge, and it stored the settled value. The smaller pair's larger
+offset makes that stored value, and so the error, larger. A 14 x 14 um XCR
+shortens the pulse to 28 to 43 ns over the corners (51 to 79 ns with
+19.7 um, from a dev deck of the preamp alone). The latch inputs at the
+deciding trial then differ by 0.5 mV between the first and second
+conversion instead of 3.6 mV, and both conversions of 65.4 LSB read 65.
+With 12 um the difference was 0.3 mV and with 16 um 1.1 mV. We kept 14 um
+for the longer cover of the sampling kick at the fast corners.
