@@ -106,24 +106,29 @@ window, about 31.3 ns. The script fails unless the up pair's MSB step rises
 and the down pair's falls, each by at least 50 mV, and it fails on a missing
 column, a missing edge or a waveform that ends before a window does.
 
-Two ``signoff sim`` runs of the settle bench, one at slow_cold and one at
-typ, on the 8-core machine shared with other runs, give the figures below.
-They come from the extracted DAC array with the other blocks as schematics.
+The table gives the settle deck at slow_cold from the clean-clone CI run of
+commit 1268fdc and at the other corners from ``signoff sim`` runs of the same
+commit, on the extracted DAC array with the other blocks as schematics.
 
 ========= ====== ============== ========= ============== ========= ==========
 corner    pair   MSB step (mV)  VTOP (ns) VTOP - VH (ns) settled   residue
                                                          (ns)      (LSB)
 ========= ====== ============== ========= ============== ========= ==========
-slow_cold up     416.1          13.15     11.4           13.15     0.009
-slow_cold down   -407.3         31.3      31.65          31.65     0.481
-typ       up     413.5          12.9      7.65           12.9      0.011
-typ       down   -402.1         31.25     29.65          31.25     0.463
+slow_cold up     430.7          11.45     10.45          11.45     0.000
+slow_cold down   -429.9         17.9      7.05           17.9      -0.001
+typ       up     429.6          10.6      7.4            10.6      0.000
+typ       down   -428.4         20.2      4.0            20.2      0.000
+slow_hot  up     430.8          10.5      11.15          11.15     0.000
+slow_hot  down   -428.9         17.9      8.85           17.9      0.008
+fast_hot  up     428.2          10.5      6.35           10.5      -0.001
+fast_hot  down   -426.0         20.65     5.1            20.65     0.182
+fast_cold up     428.2          10.4      5.4            10.4      0.000
+fast_cold down   -427.4         19.25     3.1            19.25     0.000
 ========= ====== ============== ========= ============== ========= ==========
 
-The down pair misses 30 ns at both corners, so the settle row is missed at
-slow_cold with t_settle_ns = 31.65 ns. At slow_cold its VTOP is still 5.7 LSB
-from its final value 30 ns after the MSB trial, and 5.3 LSB at the bit-9
-decision.
+The down pair sets t_settle_ns at every corner. Its VTOP settles more slowly
+than the up pair's because the preamp's VTOP device is in triode after a
+downward MSB step (``doc/comparator.rst``).
 
 CPU time
 --------

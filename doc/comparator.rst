@@ -134,10 +134,10 @@ follows the method of review finding R8. The sampling plates of the DAC (B9 to
 B4 and BX) are driven by the noise input source, so the preamp's output noise
 divided by the gain from that source is already referred to the converter
 input. The referral therefore contains every capacitor in the deck. The deck
-prints it as ``cratio`` (the plate voltage over VTOP - VH). Most of the excess
-over 65/64 is the pair's gate capacitance on VTOP, and the rest is VH
-following VTOP through the pair's gate capacitance and the tail. CH at 5.0 pF,
-near VTOP's capacitance, lowered cratio from 1.31 to 1.22 at typ.
+prints it as ``cratio`` (the plate voltage over VTOP - VH), 1.06 to 1.08
+over the corners. The excess over 65/64 is the pair's gate capacitance on
+VTOP and VH following VTOP through that capacitance and the tail. CH at
+5.0 pF, near VTOP's capacitance, keeps the second part small.
 
 The deck holds dac_reset with RST low, and the latch side of the storage caps
 is biased from VB through 10 Mohm with ``noisy=0``. The floating nodes are
@@ -164,53 +164,52 @@ one at 1 GHz.
 The preamp's noise at the latch inputs is referred through the AC gain at
 1 MHz. The review of this comparator (P2) estimated that the gain the
 decision sees in the integration window is lower, so that the figure reads
-15 to 20 % low (about 0.18 LSB rather than 0.15 at fast_hot). That is still
+15 to 20 % low (about 0.21 LSB rather than 0.18 at fast_hot). That is still
 inside the 0.25 LSB row, and the deck is not changed: a transient gain would
 have to be taken at each corner's decision time.
 
 Results
 -------
 
-Both tables come from the full ``signoff run`` of issue 11 (its clean-clone
-CI run gives the same figures): the ``comp`` and ``latch_speed`` decks on the
-schematic comparator, with dac_reset and the extracted array in ``comp``.
+Both tables come from the clean-clone CI run of commit 1268fdc: the ``comp``
+and ``latch_speed`` decks on the schematic comparator, with dac_reset and the
+extracted array in ``comp``.
 
 ============ ====== ======== ====== ====== ====== ======== ======== ======== ========== ==========
 corner       gain   I preamp tail   tail 2 cratio preamp   stored   latch    noise_lsb  noise_band
              A      uA       mV     mV            LSB      LSB      LSB      (<= 0.25)  %
 ============ ====== ======== ====== ====== ====== ======== ======== ======== ========== ==========
-typ          59.5   54.4     293    287    1.21   0.081    0.057    0.010    0.099      0.45
-slow_hot     44.5   53.9     180    112    1.17   0.105    0.069    0.015    0.127      0.56
-slow_cold    99.0   52.3     106    99     1.22   0.058    0.040    0.005    0.071      0.27
-fast_hot     30.6   55.7     516    514    1.19   0.124    0.085    0.026    0.152      1.28
-fast_cold    72.9   55.4     437    478    1.25   0.066    0.048    0.008    0.082      0.43
+typ          48.2   54.3     248    289    1.07   0.096    0.072    0.011    0.121      0.31
+slow_hot     37.5   53.8     124    115    1.06   0.125    0.087    0.017    0.153      0.39
+slow_cold    77.7   52.0     63     105    1.07   0.071    0.054    0.005    0.089      0.18
+fast_hot     25.8   55.7     466    515    1.07   0.142    0.101    0.028    0.176      0.98
+fast_cold    56.8   55.3     396    479    1.08   0.078    0.061    0.009    0.099      0.31
 ============ ====== ======== ====== ====== ====== ======== ======== ======== ========== ==========
 
 The gain is from VTOP - VH to the latch inputs at 1 MHz, both stages and the
 coupling caps. The current is the preamp's with IBIAS. The tail columns are
 each tail transistor's VSD less its saturation voltage with both inputs at
-0.45 V; the first stage's is lowest at slow_cold (106 mV) and the second
-stage's (99 mV). Before issue 11 the one-stage preamp gave 0.220 LSB at
-fast_hot with a gain of 8.1 (clean-clone CI run of commit f76cb75).
+0.45 V; the first stage's is lowest at slow_cold (63 mV), where the small
+input pair's VSG is largest, and the second stage's too (105 mV). The
+one-stage preamp of commit f76cb75 gave 0.220 LSB at fast_hot with a gain
+of 8.1 (its clean-clone CI run).
 
 =========== ============ ============ ========
 corner      t_decide +   t_decide -   wrong
             ns (<= 20)   ns
 =========== ============ ============ ========
-typ         6.60         6.51         0
-slow_hot    12.94        12.75        0
-slow_cold   12.24        11.89        0
-fast_hot    5.48         5.44         0
-fast_cold   3.97         3.92         0
+typ         6.65         6.56         0
+slow_hot    13.04        12.83        0
+slow_cold   12.44        12.08        0
+fast_hot    5.51         5.47         0
+fast_cold   4.00         3.95         0
 =========== ============ ============ ========
 
 The latch_speed deck stores the preamp's offset with both inputs at 0.45 V
 until 120 ns, then applies INP - INN = +0.42 mV, then -0.42 mV, with 5.0 pF
 on each input in place of VTOP and VH, and the time runs from CLKC at VDD/2
-to CMP at VDD/2. 0.42 mV at the preamp input is 0.5 to 0.6 LSB at the
-converter's input through cratio (0.56 at slow_hot, 0.60 with the
-one-stage preamp's cratio of 1.25), not half an LSB as the row once said
-(review finding M7).
+to CMP at VDD/2. 0.42 mV at the preamp input is 0.51 to 0.52 LSB at the
+converter's input through cratio (review finding M7).
 
 Offset
 ------
@@ -229,20 +228,20 @@ The project row ``offset`` judges the sigma of ``offset_lsb`` over seeds 1
 to 30 of the kit's mismatch models at typ, slow_cold and fast_hot, against
 0.5 LSB, and the design target is 0.38 LSB (review finding N1).
 
-From the full ``signoff run`` of issue 11, seeds 1 to 30 at each corner,
-schematic comparator and dac_reset with the extracted array:
+From the clean-clone CI run of commit 1268fdc, seeds 1 to 30 at each
+corner, schematic comparator and dac_reset with the extracted array:
 
 =========== ============ ================= ==================== ===============
 corner      sigma of     range of          sigma without the    status
             offset_lsb   offset_lsb        pedestal
 =========== ============ ================= ==================== ===============
-typ         0.118        -0.124 to 0.302   0.108                met (0.5)
-slow_cold   0.063        -0.053 to 0.196   0.047                met (0.5)
-fast_hot    0.305        -0.373 to 0.658   0.298                met (0.5)
+typ         0.158        -0.160 to 0.444   0.154                met (0.5)
+slow_cold   0.122        -0.124 to 0.373   0.116                met (0.5)
+fast_hot    0.311        -0.373 to 0.658   0.306                met (0.5)
 =========== ============ ================= ==================== ===============
 
 fast_hot, the corner of the lowest gain, stays under the 0.38 LSB target
-with 0.075 LSB to spare. The attempts that led here are in
+with 0.069 LSB to spare. The attempts that led here are in
 ``doc/notes.rst``. Before them the deck
 gave 0.864 LSB at typ and 1.51 LSB at fast_hot. The latch was then the
 larger part at fast_hot (3.74 mV over a preamp gain of 8) and the pair the
@@ -288,21 +287,21 @@ the small-trial thresholds less their code, which hold the sampled input's
 offset and the comparator's own on the converter's front end; the model
 takes its nominal offset from them.
 
-The table comes from the full ``signoff run`` of issue 11, on the extracted
-array without mismatch.
+The table comes from the clean-clone CI run of commit 1268fdc, on the
+extracted array without mismatch.
 
 =========== ============ ============ =========== ============= ==============
 corner      shift_high   shift_low    memory      offset_high   offset_low
             LSB          LSB          LSB (0.1)   LSB           LSB
 =========== ============ ============ =========== ============= ==============
-typ         0            0            0           0.047         0.078
-slow_hot    0            0            0           0.047         0.078
-slow_cold   0            0.063        0.063       0.016         0.016
-fast_hot    0            0            0           0.109         0.141
-fast_cold   0            0            0           0.078         0.078
+typ         0            0            0           0.078         0.078
+slow_hot    0.031        0.031        0.031       0.016         0.047
+slow_cold   0            0.063        0.063       0.016         -0.016
+fast_hot    0            0            0           0.141         0.172
+fast_cold   0            0            0           0.109         0.109
 =========== ============ ============ =========== ============= ==============
 
-The overdrives were +255.9 to +256.0 LSB and -224.1 LSB. At the resolution
+The overdrives were +255.9 to +256.0 LSB and -224.0 to -224.2 LSB. At the resolution
 of the search (1/32 LSB) the memory is two steps at most.
 
 Before the memory fix (``doc/notes.rst``) the same deck gave a memory of

@@ -31,8 +31,9 @@ Findings and coverage
      - blocker
      - VCM = 0.45 V. The VTOP switch is 4 um at minimum L with a boosted gate,
        so its width is set by leakage, not by gate drive.
-     - Project row ``leak`` at fast_hot: 0.12 LSB lost in the first trial
-       (VTOP at 37 mV). ``conv`` at fast_hot with 958.5 LSB, three samples.
+     - Project row ``leak`` at fast_hot: 0.183 LSB lost in the first trial
+       (VTOP at 21.5 mV) (clean-clone CI run of commit 1268fdc). ``conv`` at fast_hot with 958.5 LSB,
+       three samples.
    * - R2
      - The VTOP switch's charge injection moved with corner and was not
        cancelled, so the agreement row and conv_typ failed.
@@ -220,7 +221,7 @@ Findings and coverage
        designed to 0.38 LSB. A two-stage preamp with output offset storage,
        CH at 5.0 pF (``doc/comparator.rst``, ``doc/notes.rst`` attempts 8 to
        13). The documents are corrected from the new run.
-     - Row ``offset``: 0.118 LSB at typ, 0.063 at slow_cold and 0.305 at fast_hot, 30 seeds each (full ``signoff run`` of issue 11). conv_corners and conv_step: at most 1 LSB in every sample at every corner in the same run.
+     - Row ``offset``: 0.158 LSB at typ, 0.122 at slow_cold and 0.311 at fast_hot, 30 seeds each (clean-clone CI run of commit 1268fdc). conv_corners and conv_step: at most 1 LSB in every sample at every corner in the same run.
    * - M2
      - The comparator remembered the trial before: at slow_hot the 255 to
        256 carry came about 2 LSB early, codes 254 and 255 were missing, and
@@ -231,9 +232,9 @@ Findings and coverage
        second stage's clamp and the RST-start equaliser (P1, P3). The
        memory deck's shifts enter the model, and the model takes its
        nominal offset from the same deck's small trials.
-     - Row ``memory`` at every corner (0.1 LSB): 0.0625 LSB at most (slow_cold), 0 at typ, slow_hot, fast_hot and fast_cold. Rows
+     - Row ``memory`` at every corner (0.1 LSB): 0.0625 LSB at most (slow_cold) (clean-clone CI run of commit 1268fdc). Rows
        ``carry_256`` and ``carry_384`` at slow_hot and slow_cold
-       (0.15 LSB): 0.031 and 0.052 LSB at most (slow_hot). ``make carry-trace`` (``doc/model.rst``).
+       (0.15 LSB): 0.031 LSB at most in the same run. ``make carry-trace`` (``doc/model.rst``).
    * - M3
      - At 1.08 V VX reached 1.22 V with its switch's gate at VSS, against the
        VDD + 0.1 V bound, and boot_stress never raised the LSB bank.
@@ -259,13 +260,13 @@ Findings and coverage
        later of VTOP and VTOP - VH; the replica is trimmed again (3.8 um with
        CH at 5.0 pF).
      - Rows ``reset_pedestal``, ``sample_offset``, ``leak``, ``track`` and
-       ``settle``: -0.138 LSB (fast_hot), -0.137 LSB (slow_hot), 0.084 LSB (fast_hot), -0.203 LSB (slow_cold) and 13.15 ns (slow_cold).
+       ``settle``: -0.147 LSB (fast_hot), -0.153 LSB (fast_hot), 0.183 LSB (fast_hot), -0.186 LSB (slow_cold) and 17.9 ns (slow_cold) (clean-clone CI run of commit 1268fdc).
    * - M6
      - The model's offset sigma was a typed 0.89 LSB from a typ run.
      - minor
      - The model bench runs the offset deck with seeds 1 to 12 at its own
        corner (``doc/model.rst``).
-     - Model bench at slow_hot: 0.124 LSB over seeds 1 to 12, median SNDR 59.92 dB.
+     - Model bench at slow_hot: 0.134 LSB over seeds 1 to 12, median SNDR 59.63 dB (clean-clone CI run of commit 1268fdc).
    * - M7
      - VX had no wire load in plasar_core; latch_decide's 0.42 mV was called
        about half an LSB; R3's 767 to 768 search was never built.
@@ -293,7 +294,7 @@ Findings and coverage
      - serious
      - A step pair (+512 then -256 LSB) with VTOP - VH at the bit-8 decision
        against a copy held at that code (``doc/benches.rst``).
-     - Row ``settle`` at slow_cold: 13.15 ns against 30 ns.
+     - Row ``settle`` at slow_cold: 17.9 ns against 30 ns (clean-clone CI run of commit 1268fdc).
    * - N4
      - Listing plasar_core as a cell would hide every child's layout; a
        whole conversion on the extracted macro takes about 30 minutes.
@@ -306,7 +307,7 @@ Findings and coverage
        error would reach 0.44 LSB.
      - minor
      - The legs and the VTOP switch add at most about 0.55 kohm.
-     - Row ``track`` at slow_cold and fast_hot: -0.203 LSB at slow_cold against 0.25 LSB.
+     - Row ``track`` at slow_cold and fast_hot: -0.186 LSB at slow_cold against 0.25 LSB (clean-clone CI run of commit 1268fdc).
    * - N6
      - The latch's slow_hot corner and the preamp's lowest gain (fast_hot)
        were outside the block configurations' corners.
@@ -315,7 +316,7 @@ Findings and coverage
        and comp_noise run at every corner in ``signoff/plasar.toml``, and
        the comp deck prints the gain at every corner.
      - Rows ``latch_decide``, ``latch_wrong`` and ``comp_noise`` at every
-       corner: 12.94 ns at slow_hot, no wrong decision, 0.152 LSB at fast_hot (gain 30.6 there).
+       corner: 13.04 ns at slow_hot, no wrong decision, 0.176 LSB at fast_hot (gain 25.8 there) (clean-clone CI run of commit 1268fdc).
    * - N7
      - CI was 30.4 minutes with the power run last, and the plan adds about
        60 CPU minutes.
@@ -336,8 +337,8 @@ Findings and coverage
    * - P2
      - The equaliser undoes about 16 % of the first stage's stored offset
        (0.124 against 0.072 LSB without it at typ), and the noise figure's
-       referral through the AC gain reads 15 to 20 % low (about 0.18 LSB at
-       fast_hot).
+       referral through the AC gain reads 15 to 20 % low (about 0.21 LSB at
+       fast_hot with the present pair).
      - minor
      - None: the equaliser is what keeps the memory row, and the offset and
        noise rows keep their margin with the reviewer's figures.
@@ -348,7 +349,7 @@ Findings and coverage
        the stored offset had not settled by the end of RST: -0.128 LSB that
        depended on the last trial.
      - minor
-     - An equaliser on the first stage at the start of RST (EQR, 56 to 86 ns).
+     - An equaliser on the first stage at the start of RST (EQR, 28 to 43 ns).
      - The reviewer's kick deck: 0.05 LSB. Rows ``carry_256`` and
        ``carry_384``.
    * - P4
@@ -357,7 +358,7 @@ Findings and coverage
      - minor
      - None: the power row has a wide margin. The plan's budget is to be
        changed from outside the project (closing note of issue 11).
-     - Row ``power``: 84.2 uA against 160 uA at typ.
+     - Row ``power``: 83.8 uA against 160 uA at typ (clean-clone CI run of commit 1268fdc).
    * - P5
      - The latch's title and tail comment still named the equaliser and the
        50 kohm outputs, and the plan's port list lacks the preamp's CLKC and
@@ -365,3 +366,9 @@ Findings and coverage
      - minor
      - Comments corrected; the port list is for the plan's owners.
      - ``ip/latch.spice``; ``doc/comparator.rst`` (ports).
+   * - T1
+     - Only upward MSB steps were simulated; a full-scale input's downward
+       trial put XM1 in triode, so VTOP settled in 57 ns at slow_cold.
+     - blocker
+     - Input pair 32/0.25 um; downward step pair in settle.
+     - Row ``settle``: 17.9 ns (slow_cold).
