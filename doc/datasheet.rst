@@ -97,11 +97,12 @@ Fall of VIN while SMP is high                          0.3       V
 VIN is sampled when RST falls at the rising edge of cycle 2, but the input
 switch stays closed until SMP falls half a cycle later. **Between RST falling
 and SMP falling, VIN may fall by at most 0.3 V.** A larger fall pulls the
-floating top plate toward VSS until the off reset switch conducts. A fall of
-0.78 V at that instant loses 70 LSB at slow_cold and 85 LSB at fast_hot (track
-testbench), while a fall of 0.3 V costs -0.046 LSB at fast_hot (track_bound
-row). A -1 dBFS sine at 500 kHz moves about 39 mV in that half cycle. After
-SMP has fallen VIN is free.
+floating top plate toward VSS until the off reset switch conducts. In run CI
+(below, track testbench on the extracted array) a fall of 0.78 V at that
+instant loses 74 LSB at slow_cold and 113 LSB at fast_hot, while a fall of
+0.3 V costs at most -0.041 LSB (track_bound row, slow_cold). A -1 dBFS sine at
+500 kHz moves about 39 mV in that half cycle. After SMP has fallen VIN is
+free.
 
 The sign-off corners pair process with supply and temperature as below. Every
 corner uses VREF = 0.9 V.
@@ -167,19 +168,21 @@ VREFP in hex and is grey while the MSB drivers are off.
 Results
 -------
 
-Each result names its run. The rows judged in CI come from the last run of
-``.ci/run`` in a clean clone (``signoff run`` on each configuration), whose
-figures ``README.md`` gives, the model's rows included. Where a row runs at several
-corners, the result is the worst and the corner column names where it
-occurred. In the source column, "extracted array" means the DAC array as
+Each result names its run. The rows judged in CI come from run CI in the
+table below (``signoff run`` on each configuration), whose figures
+``README.md`` gives as well, the model's rows included. Where a row runs at
+several corners, the result is the worst and the corner column names where
+it occurred. In the source column, "extracted array" means the DAC array as
 extracted from its layout with every other block as a schematic. Results that
+come from another run name it where they are quoted.
 
 =========== ========================================================================================
 Run         What was run
 =========== ========================================================================================
-CI          ``.ci/run`` in a clean clone of issue 11's last commit, the kit's corner models and three
-            fixed-seed mismatch samples a corner where a row asks for them (500 model instances,
-            seed 20261224)
+CI          The clean-clone CI run of commit 1268fdc (``.ci/run``, which runs ``make test``), the
+            kit's corner models and three fixed-seed mismatch samples a corner where a row asks for
+            them (500 model instances, seed 20261224). It took 47 minutes of wall time and
+            318 minutes of user CPU.
 =========== ========================================================================================
 
 Rows of the specification
@@ -215,21 +218,23 @@ These are the specification's rows, as locked in ``signoff/plasar.limits.toml``.
    * - comp_noise
      - Comparator input-referred noise, rms, estimated from .noise
      - at most 0.25 LSB
-     - 0.152 LSB
+     - 0.176 LSB
      - extracted array
      - every corner (fast_hot)
      - CI
    * - settle
-     - MSB transition at the top plate settled to 0.5 LSB
+     - MSB transition at the top plate settled to 0.5 LSB, the later of an
+       upward step from an input of 0 V and a downward step from a
+       full-scale input
      - at most 30 ns
-     - 13.15 ns
+     - 17.9 ns (downward step)
      - extracted array
      - slow_cold
      - CI
    * - power
      - Supply and reference current at 1 MS/s, logic as kit cells
      - at most 160 uA
-     - 84.2 uA
+     - 83.8 uA
      - extracted array
      - typ
      - CI
@@ -244,14 +249,14 @@ These are the specification's rows, as locked in ``signoff/plasar.limits.toml``.
    * - sndr
      - Median SNDR of the 500 instances for a -1 dBFS sine
      - at least 57 dB
-     - 59.92 dB
+     - 59.63 dB
      - model
      - slow_hot
      - CI
    * - sndr_stretch
      - The same median SNDR, a stretch row that gates nothing
      - at least 59 dB
-     - 59.92 dB
+     - 59.63 dB
      - model
      - slow_hot
      - CI
@@ -298,8 +303,8 @@ slow_hot, the comparator's noise from the comp testbench, its offset sigma
 from twelve seeds of the offset testbench, its nominal offset and memory from
 the memory testbench, and the sampled input's offset from the sample_offset
 testbench, all at the same corner. Its noise figures are estimates from
-.noise. It gave a worst INL of 0.319 LSB over the 500 instances and an ENOB of
-9.83 bits for the median instance.
+.noise. In run CI it gave a worst INL of 0.318 LSB over the 500 instances and
+an ENOB of 9.78 bits for the median instance.
 
 .. image:: datasheet_dnl_inl.png
 
@@ -312,15 +317,15 @@ mid-scale carry.
 
 Output spectrum of the instance with the median SNDR (run CI) for a
 -1 dBFS sine at 488 kHz, 4096 samples. The floor is set by quantization and
-the comparator's noise, which take 78 % and 15 % of the error variance.
+the comparator's noise, which take 74 % and 21 % of the error variance.
 
 .. image:: datasheet_current.png
 
 Current drawn from VDD, VREFP and VCM at typ in run CI (extracted array,
 logic as kit cells). The power row holds only the total, so the split is read
-from the power run's own log. It gave 84.23 uA in all, of which 80.14 uA
+from the power run's own log. It gave 83.84 uA in all, of which 79.75 uA
 come from VDD, 4.06 uA from VREFP and 0.04 uA from VCM. The two-stage preamp
-draws about 54 uA of it with IBIAS.
+draws about 54 uA of it with IBIAS (comp testbench at typ, run CI).
 
 Rows of the DAC array
 ~~~~~~~~~~~~~~~~~~~~~
@@ -416,7 +421,7 @@ Rows of the design review
    * - track
      - Sampling error after a 0.84 V rising or 0.78 V falling input step
      - within 0.25 LSB
-     - -0.203 LSB
+     - -0.186 LSB
      - extracted array
      - slow_cold, fast_hot (slow_cold)
      - CI
@@ -430,7 +435,7 @@ Rows of the design review
    * - track_bound
      - VIN falls by 0.3 V right after RST falls, while SMP is high
      - within 0.25 LSB
-     - -0.040 LSB
+     - -0.041 LSB
      - extracted array
      - slow_cold, fast_hot (slow_cold)
      - CI
@@ -438,21 +443,21 @@ Rows of the design review
      - Noise figure for a .noise sweep to 10 GHz over the one to 1 GHz, less
        one
      - at most 10 %
-     - 1.3 %
+     - 0.98 %
      - extracted array
      - every corner (fast_hot)
      - CI
    * - reset_pedestal
      - Pedestal left at the comparator after the replica
      - within 0.2 LSB
-     - -0.138 LSB
+     - -0.147 LSB
      - extracted array
      - every corner (fast_hot)
      - CI
    * - leak
      - Charge lost through the off VTOP switch in the first trial
      - at most 0.25 LSB
-     - 0.084 LSB
+     - 0.183 LSB
      - extracted array
      - fast_hot
      - CI
@@ -460,15 +465,15 @@ Rows of the design review
      - VDD + 0.1 V less the largest steady device voltage of the bootswitch,
        dac_reset and the VX switch, with a case where the LSB bank is high
      - at least 0 V
-     - 0.083 V
+     - 0.079 V
      - extracted array
-     - slow_cold, fast_cold (both)
+     - slow_cold, fast_cold (slow_cold)
      - CI
    * - latch_decide
      - Decision time for 0.42 mV of either sign at the preamp input (0.5 to
        0.6 LSB at the converter input)
      - at most 20 ns
-     - 12.94 ns
+     - 13.04 ns
      - schematic
      - every corner (slow_hot)
      - CI
@@ -482,9 +487,9 @@ Rows of the design review
    * - sample_offset
      - Input held on the top plate less the input, the systematic DC budget
      - within 0.3 LSB
-     - -0.137 LSB
+     - -0.153 LSB
      - extracted array
-     - every corner (slow_hot)
+     - every corner (fast_hot)
      - CI
    * - memory
      - Shift of the bit-8 decision threshold after a trial of +256 or
@@ -504,15 +509,15 @@ Rows of the design review
    * - carry_384
      - 383 to 384 carry, model against transistors
      - at most 0.15 LSB
-     - 0.052 LSB
+     - 0.031 LSB
      - model and extracted array
-     - slow_hot, slow_cold (slow_hot)
+     - slow_hot, slow_cold (both)
      - CI
    * - offset
      - Sigma of the comparator's offset with dac_reset over seeds 1 to 30
        (design target 0.38 LSB)
      - at most 0.5 LSB
-     - 0.305 LSB
+     - 0.311 LSB
      - extracted array
      - typ, slow_cold, fast_hot (fast_hot)
      - CI
@@ -521,7 +526,7 @@ Open items
 ----------
 
 ``signoff/pending`` lists every open item. Every row of the specification is
-met, and the CI run's verdict was SIGNOFF PASS. These items of the project's
+met, and run CI's verdict was SIGNOFF PASS. These items of the project's
 own budgets and plan stay open:
 
 * ``macro_configuration``: ``plasar_core`` gets its own configuration once
@@ -594,9 +599,10 @@ of every extracted coupling (``doc/model.rst``). The rest changed as below.
        full scale
    * - Comparator reference
      - Not treated
-     - Replica hold node VH, a 2.41 pF cap_cmim reset by a scaled copy of
+     - Replica hold node VH, a 5.0 pF cap_cmim reset by a scaled copy of
        the VTOP switch
-     - The top-plate reset leaves a pedestal of 1.8 to 3.3 LSB without it
+     - The top-plate reset leaves a pedestal of 1.5 to 2.7 LSB without it
+       (reset testbench, run CI)
 
 **Capacitor and edges.** The study's MOM cell lost up to 2.8 % of its
 capacitance to its neighbours, and its parasitic to the substrate grew with
@@ -613,8 +619,9 @@ a dummy gets a short TopMetal1 stub (``doc/layout.rst``).
 below the layout errors, and notes that halving it raises the random error
 from about 0.25 LSB to about 0.5 LSB (Section IV). Our unit is sized from the
 kit's cap_cmim mismatch, a relative sigma of 1 % um over the square root of
-the area, which is 0.143 % for a 7.0 um unit. The model gives 100 % of 500
-instances within 0.6 LSB of DNL at slow_hot, with the worst at 0.589 LSB.
+the area, which is 0.143 % for a 7.0 um unit. In run CI the model gives 100 %
+of 500 instances within 0.6 LSB of DNL at slow_hot, with the worst at
+0.566 LSB.
 
 **Placement.** The MSB bank C9 to C4 with CX is placed point-symmetric about
 the centre of its region, so C9 to C5 share that centroid and C4 and CX lie
@@ -630,14 +637,16 @@ plus every other coupling from VX to VTOP (C_TX) equals C_L/15, where C_L is
 the extracted capacitance from VX to every net but VTOP. With 36.1 fF of
 wiring on VX and 0.73 fF of C_TX the side is 7.345 um, against 7.230 um on the
 schematic (``doc/capacitance.rst``). One 5 nm step of the side moves Cs by
-about 0.11 fF, and the bridge is left 0.037 fF off at typ. The cap corners
-move the MIM by 10 % while the extracted wiring stays, so the error grows to
-0.289 fF at slow_cold and -0.214 fF at fast_hot, and array_dnl stays within
-0.046 LSB at every corner.
+about 0.11 fF, and the bridge is left 0.037 fF off at typ (run CI). The cap
+corners move the MIM by 10 % while the extracted wiring stays, so the error
+grows to 0.289 fF at slow_cold and -0.214 fF at fast_hot (``signoff sim`` of
+the caps bench, ``doc/capacitance.rst``), and array_dnl stays within
+0.046 LSB at every corner (run CI).
 
 For comparison, the study's 6 x 4 array had Cp,MSB = 105.958 fF and
 Cp,LSB = 70.974 fF on units of about 0.25 pF (Section IV, Table III). Our
-extraction gives Cp,MSB = 93.76 fF and Cp,LSB = 36.06 fF on units of 74.6 fF.
+extraction gives Cp,MSB = 93.76 fF and Cp,LSB = 36.06 fF (caps bench at typ,
+run CI) on units of 74.6 fF.
 Cp,MSB only scales the signal at the comparator, because the input is sampled
 on the same capacitors, and Cp,LSB is taken into the bridge trim.
 
@@ -645,10 +654,11 @@ on the same capacitors, and Cp,LSB is taken into the bridge trim.
 VCM sees the reset switch's charge injection at the sampling instant. The
 comparator's second input is therefore VH, reset to VCM by a copy of the VTOP
 switch scaled to CH, on the same boosted gate and the same edge. The pedestal
-then appears on both inputs. The replica is trimmed from its scaled width of
-2.1 um to 2.0 um, so that its small remainder (-0.073 LSB at typ) offsets the
-input kick through the 1 kohm source, and the sampled input's systematic
-offset stays within 0.18 LSB at every corner.
+then appears on both inputs. CH is close to VTOP's own capacitance, so the
+replica starts at the VTOP switch's width of 4 um and is trimmed to 3.8 um.
+Its remainder (-0.127 LSB at typ in run CI) offsets the input kick through
+the 1 kohm source, and the sampled input's systematic offset stays within
+0.16 LSB at every corner (sample_offset row, run CI).
 The reset switches' gate is boosted to about VCM + VDD while RST is high,
 which is why the logic spends a precharge cycle after reset
 (``doc/front_end.rst``).
@@ -656,8 +666,8 @@ which is why the logic spends a precharge cycle after reset
 Plots
 -----
 
-``scripts/datasheet_plots.py`` wrote every PNG on this page with
-``make datasheet`` after the sign-off run. It reads the model bench's
+``scripts/datasheet_plots.py`` wrote every PNG on this page from the outputs
+of run CI, with the arguments of ``make datasheet``. It reads the model bench's
 ``model.json``, the run's ``values.csv`` with the power bench's log, and the
 array's GDS, and runs the timing testbench in Icarus::
 

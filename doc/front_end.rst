@@ -10,9 +10,12 @@ later, so the legs open on plates whose top is already floating and their
 charge injection does not reach VTOP. VH is reset by a scaled copy of the VTOP
 switch on the same edge and carries the same pedestal to the preamp's INN.
 
-Every figure on this page comes from a schematic simulation with the kit's
-corner models. The corners are those of the project (typ, slow and fast at
--40 and 125 C, VDD from 1.08 to 1.32 V).
+The front-end blocks are schematics, and every testbench on this page loads
+them with the extracted DAC array. The figures come from the clean-clone CI
+run of commit 1268fdc (run CI below) with the kit's corner models where a
+testbench of that run prints them, and from dev runs of the block testbenches
+otherwise. The corners are those of the project (typ, slow and fast at -40
+and 125 C, VDD from 1.08 to 1.32 V).
 
 Ports
 -----
@@ -55,7 +58,8 @@ switch. The bulks are at VSS, so gate to bulk reaches VIN + 0.92 VDD while the
 channel is on, which the reliability rule exempts.
 
 In steady state the largest leg voltages at fast_cold are 1.22 V (VGS and VGD)
-and 0.91 V (VDS), and the core's largest is 1.34 V, against a bound of 1.42 V.
+and 0.94 V (VDS), and the core's largest is 1.34 V, against a bound of 1.42 V
+(boot stress testbench, run CI).
 We expected the leg gate to reach VIN + 0.92 VDD over plates still at 0 V on
 the turn-on edge, but with a 1 kohm source and no outside capacitor the legs
 pull VIN down to the plates before GATE is boosted. No leg exceeds the bound on
@@ -86,9 +90,8 @@ The three switches are NMOS at L = 0.13 um. Longer devices in this kit have a
 lower threshold and leak more, so minimum length is also the low-leakage
 choice. CH is one cap_cmim of 57.7 x 57.7 um (5.0 pF at typ) from VH to
 VSS, near VTOP's own 5.0 pF, which lowers cratio and VH's coupling to the
-preamp's tail (review finding M1). It was 40 x 40 um (2.41 pF) before issue
-11. With CH on VCM's 1 kohm, the track row at slow_cold stays within its
-limit (review finding N5).
+preamp's tail (review finding M1). With CH on VCM's 1 kohm, the track row at
+slow_cold stays within its limit (review finding N5).
 
 The switches share one gate, GATE, which a booster lifts to about VCM + VDD
 while RST is high. The booster is a copy of the bootstrap core of the input
@@ -104,7 +107,8 @@ microamps when the legs throw VTOP up by about 0.8 V after a full-scale input
 step (see ``doc/notes.rst``). With the boosted gate the drive is the same at
 every VCM, and the off state is unchanged, because GATE is at VSS while RST is
 low. The VTOP switch could therefore be made narrow for leakage. At 4 um it
-gives 275 ohm at slow_cold and loses 0.075 LSB in the first trial at fast_hot.
+gives 281 ohm at slow_cold and loses 0.183 LSB in the first trial at fast_hot
+(run CI).
 
 The booster is charged only while RST is low. In reset RST is high, so the
 logic spends the first cycle after RST_N is released with RST low (a
@@ -114,9 +118,10 @@ to 47 codes at slow_cold.
 
 The VH switch is the VTOP switch scaled by the capacitance on VH, so the two
 nodes step alike at RST falling and the step on VH cancels the one on VTOP
-at the comparator. The VH switch's scaled width is 2.1 um. It is drawn at
-2.0 um, so VH steps about 0.06 LSB less than VTOP, and that remainder offsets
-the input kick that the 1 kohm source leaves on the held input
+at the comparator. CH is close to VTOP's capacitance, so the scaled width is
+the VTOP switch's 4 um. It is drawn at 3.8 um, so VH steps 0.10 to 0.15 LSB
+less than VTOP over the corners (reset testbench, run CI), and that remainder
+offsets the input kick that the 1 kohm source leaves on the held input
 (``doc/notes.rst``, the sampled input's offset budget).
 
 VX must step alike as well, so that no charge crosses the bridge, but it
@@ -130,9 +135,9 @@ blocks when VX is below VCM. At RST falling GATE falls first, so XMX2 sets
 the sample, and the charge of both devices lands on VX and on the node
 between them (VXMID, left at 0.2 to 0.3 V). XMX1's channel therefore sees VX
 less VXMID, at most 0.96 V at slow_cold. The widths (0.6 and 1.1 um) were
-chosen for a VX step equal to the VTOP step, which holds within 0.16 mV at
-every corner of the reset testbench. For example, at typ VTOP steps by
--1.86 mV and VX by -1.76 mV. GATEX is a load on the boost capacitor, so the
+chosen for a VX step equal to the VTOP step, which holds within 0.14 mV at
+every corner of the reset testbench in run CI. For example, at typ VTOP steps
+by -1.78 mV and VX by -1.69 mV. GATEX is a load on the boost capacitor, so the
 boosted gate sits 18 mV lower than with one VX switch (reset testbench at
 typ).
 
@@ -163,33 +168,32 @@ Results
 -------
 
 Budgets are those of the block. A miss is marked. LSB figures are referred to
-the converter's input (1 LSB = 0.879 mV). Every figure comes from the full
-``signoff run`` of issue 11 (boot_stress from ``signoff sim`` of its row after
-the deck's ``.ic`` fix), with the schematic blocks, the real preamp and latch
-on VTOP and VH, and the extracted array.
+the converter's input (1 LSB = 0.879 mV). Every figure comes from run CI,
+with the schematic blocks, the real preamp and latch on VTOP and VH, and the
+extracted array.
 
 =============================================== ==================== ================== ============================= =========
 figure                                          budget               deck               result (corner)               status
 =============================================== ==================== ================== ============================= =========
 legs in parallel, VIN = 0.9 V                   at most 400 ohm      boot_stress.sp     106 ohm (slow_cold)           met
-bootswitch current at 1 MS/s                    at most 4 uA         boot_stress.sp     0.12 uA (slow_cold), 0.12 uA  met
+bootswitch current at 1 MS/s                    at most 4 uA         boot_stress.sp     0.12 uA (slow_cold), 0.13 uA  met
                                                                                         (fast_cold)
 largest steady device voltage                   at most VDD + 0.1 V  boot_stress.sp     1.34 V of 1.42 V (fast_cold), met
                                                                                         1.10 V of 1.18 V (slow_cold)
 VX switch and GATEX devices, steady             at most VDD + 0.1 V  boot_stress.sp     0.99 V of 1.18 V (slow_cold), met
                                                                                         1.18 V of 1.42 V (fast_cold)
 leg voltages above VDD + 0.1 V, turn-on edge    recorded             boot_stress.sp     0 ns (both)                   recorded
-core voltages above VDD + 0.1 V, turn-on edge   recorded             boot_stress.sp     0.08 to 0.13 ns (fast_cold),  recorded
-                                                                                        0.27 to 0.31 ns (slow_cold)
+core voltages above VDD + 0.1 V, turn-on edge   recorded             boot_stress.sp     0.10 to 0.12 ns (fast_cold),  recorded
+                                                                                        0.24 to 0.32 ns (slow_cold)
 VTOP switch on-resistance at VCM                at most 400 ohm      reset.sp           281 ohm (slow_cold), 324 ohm  met
                                                                                         (slow_hot)
-pedestal after the replica                      at most 0.2 LSB      reset.sp           -0.138 LSB (fast_hot)         met
-VTOP charge loss, first trial, 62.5 ns          at most 0.25 LSB     leak.sp            0.084 LSB (fast_hot)          met
-VTOP charge loss, 625 ns (check)                at most 0.25 LSB     leak.sp            0.84 LSB (fast_hot)           missed
-tracking, 0.84 V rising step                    at most 0.25 LSB     track.sp           -0.203 LSB (slow_cold)        met
-tracking, 0.78 V falling step                   at most 0.25 LSB     track.sp           0.163 LSB (slow_cold)         met
+pedestal after the replica                      at most 0.2 LSB      reset.sp           -0.147 LSB (fast_hot)         met
+VTOP charge loss, first trial, 62.5 ns          at most 0.25 LSB     leak.sp            0.183 LSB (fast_hot)          met
+VTOP charge loss, 625 ns (check)                at most 0.25 LSB     leak.sp            1.83 LSB (fast_hot)           missed
+tracking, 0.84 V rising step                    at most 0.25 LSB     track.sp           -0.186 LSB (slow_cold)        met
+tracking, 0.78 V falling step                   at most 0.25 LSB     track.sp           0.149 LSB (slow_cold)         met
 VIN falls 2 ns after SMP                        at most 0.25 LSB     track.sp           0.003 LSB (fast_hot)          met
-VIN falls at RST falling, while SMP is high     reported             track.sp           -70 LSB (slow_cold), -77 LSB  not allowed
+VIN falls at RST falling, while SMP is high     reported             track.sp           -74 LSB (slow_cold), -113 LSB not allowed
                                                                                         (fast_hot)
 =============================================== ==================== ================== ============================= =========
 
@@ -198,28 +202,28 @@ tracking loop leaves. The plan's 0.9 kohm would not settle a full-scale step
 once VCM's own 1 kohm is counted in the loop (review case S1).
 
 The reset testbench gives the steps at RST falling and the pedestal at every
-corner. Without the replica the pedestal would be 1.6 to 2.8 LSB. The
-replica is trimmed 0.1 LSB short of the VTOP switch on purpose: the pedestal
-left (-0.09 to -0.14 LSB) offsets the input kick of the 1 kohm source, so that
-sample_offset, the sum that the converter sees, stays within -0.07 to -0.14
-LSB.
+corner. Without the replica the pedestal would be 1.5 to 2.7 LSB. The
+replica is trimmed about 0.1 LSB short of the VTOP switch on purpose. The
+pedestal left (-0.10 to -0.15 LSB) offsets the input kick of the 1 kohm
+source, so sample_offset, the sum that the converter sees, stays within -0.10
+to -0.15 LSB.
 
 =========== ============ =========== =========== ============== =================== ===========
 corner      VTOP (mV)    VH (mV)     VX (mV)     pedestal (LSB) without VH (LSB)    VTOP switch
 =========== ============ =========== =========== ============== =================== ===========
-typ         -1.761       -1.666      -1.692      -0.118         -2.19               210 ohm
-slow_hot    -1.328       -1.246      -1.308      -0.101         -1.64               324 ohm
-slow_cold   -1.261       -1.185      -1.276      -0.093         -1.56               281 ohm
-fast_hot    -2.233       -2.122      -2.266      -0.138         -2.79               212 ohm
-fast_cold   -2.255       -2.152      -2.150      -0.129         -2.83               161 ohm
+typ         -1.781       -1.674      -1.693      -0.127         -2.12               210 ohm
+slow_hot    -1.341       -1.251      -1.308      -0.107         -1.60               324 ohm
+slow_cold   -1.276       -1.190      -1.276      -0.102         -1.52               281 ohm
+fast_hot    -2.258       -2.136      -2.266      -0.147         -2.70               212 ohm
+fast_cold   -2.283       -2.164      -2.150      -0.142         -2.73               161 ohm
 =========== ============ =========== =========== ============== =================== ===========
 
 The leakage testbench holds VTOP at its first-trial value, which it reads
 just before the bit-9 decision from an array loaded by the preamp and the
-latch (52 mV at fast_hot for an input at VREF). The highest judged input
-(959.5 LSB) puts VTOP at 100 mV and loses 0.024 LSB in the first trial. The
-625 ns check assumes that VTOP stays at its lowest for all ten decisions,
-which it does only during the first trial.
+latch (21.5 mV at fast_hot for an input at VREF in run CI). The highest
+judged input (959.5 LSB) puts VTOP at 75 mV and loses 0.046 LSB in the first
+trial. The 625 ns check assumes that VTOP stays at its lowest for all ten
+decisions, which it does only during the first trial.
 
 The tracking testbench samples through the 1 kohm source and the 1 kohm VCM
 source with the cycle-map timing. The 128 LSB case is the step between the DC
@@ -230,18 +234,16 @@ high.
 =========== ================ ================= ============== ============= ==============
 corner      rising 0.84 V    falling 0.78 V    rising 128 LSB hold (LSB)    early (LSB)
 =========== ================ ================= ============== ============= ==============
-slow_cold   -0.107           0.083             -0.015         below 0.001   -63
-fast_hot    -0.016           0.018             -0.005         0.005         -75
+slow_cold   -0.186           0.149             -0.026         below 0.001   -74
+fast_hot    -0.032           0.032             -0.008         0.003         -113
 =========== ================ ================= ============== ============= ==============
 
 Misses
 ------
 
-The 625 ns leakage check misses, as explained above. No row judges it. In the
-full ``signoff run`` of issue 11 the converter's own runs (conv_corners,
-conv_step, three mismatch samples at every corner) stay within 1 LSB; in the
-run before issue 11 they reached 2 LSB at fast_hot in sample 1 (review
-finding M1).
+The 625 ns leakage check misses, as explained above. No row judges it. In
+run CI the converter's own runs (conv_corners, conv_step, three mismatch
+samples at every corner) stay within 1 LSB (review finding M1).
 
 An input that changes while SMP is still high is outside the interface. The
 legs then pull the floating VTOP below VSS, the off VTOP switch conducts, and
@@ -269,6 +271,6 @@ them just before CLKC rises. They hold RST low for their first 50 ns so that
 the booster is charged before the first reset phase. The boot stress
 testbench has a fifth case in which the LSB bank is at VREFP from cycle 9
 until cycle 14, with VIN = 0.45 V and the MSB plates at VREFP, so VX reaches
-1.248 V at slow_cold. The boot stress testbench drives the plates with
-``dac_drivers`` so that their edges are realistic. An ideal switch there pulled
-GATE 0.18 V below VSS through the leg overlap capacitance.
+1.249 V at slow_cold in run CI. The boot stress testbench drives the plates
+with ``dac_drivers`` so that their edges are realistic. An ideal switch there
+pulled GATE 0.18 V below VSS through the leg overlap capacitance.

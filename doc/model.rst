@@ -134,10 +134,11 @@ seeds 1 to 12, three at a time, and takes their sample standard deviation. A
 run gets the corner's header with each of the kit's corner libraries
 (cornerMOSlv, cornerMOShv, cornerRES, cornerCAP, cornerHBT) switched to its
 ``_mismatch`` section and ``.option seed=K``, which is how signoff writes
-sample K. At slow_hot the figures of seeds 1 and 2 equal those of
-``signoff sim signoff/plasar.toml offset --corner slow_hot --samples 2``
-(0.2261 and -0.0483 LSB). The offset deck is called like any other, so a
-shorter search or dac_reset in the deck need no change here. Twelve seeds
+sample K. At slow_hot the figures of seeds 1 and 2 in the clean-clone CI run
+of commit 1268fdc (0.1244 and 0.1956 LSB) equal those of ``signoff sim
+signoff/plasar.toml offset --corner slow_hot --samples 2`` on the same
+commit. The offset deck is called like any other, so a shorter search or
+dac_reset in the deck need no change here. Twelve seeds
 give the sigma within about 20 %, which is enough, since the offset moves
 every transition alike.
 
@@ -152,25 +153,24 @@ simulation fails.
 Results
 -------
 
-From the model bench in the full ``signoff run`` of issue 11 (its clean-clone
-CI run gives the same figures), on the extracted array, with the comparator
-and the front end on the schematic:
+From the model bench in the clean-clone CI run of commit 1268fdc, on the
+extracted array, with the comparator and the front end on the schematic:
 
 ==================================== ============
 figure                               slow_hot
 ==================================== ============
 dnl_yield_pct (at most 0.6 LSB)      100
 worst DNL of 500 instances           0.566 LSB
-worst INL of 500 instances           0.319 LSB
-systematic DNL, no mismatch          0.015 LSB
-median SNDR at -1 dBFS               59.92 dB
-lowest SNDR of 500 instances         59.33 dB
-ENOB of the median instance          9.83 bits
-comparator noise (comp deck)         0.127 LSB
-comparator offset (small trials)     0.075 LSB
-comparator offset sigma (12 seeds)   0.124 LSB
-sample offset (sample_offset deck)   -0.137 LSB
-memory shifts (memory deck)          0 and 0 LSB
+worst INL of 500 instances           0.318 LSB
+systematic DNL, no mismatch          0.030 LSB
+median SNDR at -1 dBFS               59.63 dB
+lowest SNDR of 500 instances         59.04 dB
+ENOB of the median instance          9.78 bits
+comparator noise (comp deck)         0.153 LSB
+comparator offset (small trials)     0.109 LSB
+comparator offset sigma (12 seeds)   0.134 LSB
+sample offset (sample_offset deck)   -0.140 LSB
+memory shifts (memory deck)          0.031 and 0.031 LSB
 kT/C on VTOP, on CH                  0.037, 0.037 LSB
 ==================================== ============
 
@@ -179,21 +179,23 @@ Shares of the error variance in the median instance:
 ================================ =======
 error                            share
 ================================ =======
-quantization                     78.1 %
-comparator noise                 15.1 %
-linearity (mismatch, parasitics) 4.2 %
-kT/C on CH                       1.3 %
-kT/C on VTOP                     1.3 %
+quantization                     73.9 %
+comparator noise                 20.8 %
+linearity (mismatch, parasitics) 2.8 %
+kT/C on VTOP                     1.2 %
+kT/C on CH                       1.2 %
 ================================ =======
 
-Before issue 11 (clean-clone CI run of commit f76cb75) the median SNDR was
-59.23 dB with 0.182 LSB of comparator noise and a worst DNL of 0.589 LSB.
-The two-stage preamp lowered the noise, and CH at 5.0 pF lowered kT/C on
-CH from 0.054 to 0.037 LSB.
+The clean-clone CI run of commit f76cb75 gave a median SNDR of 59.23 dB with
+0.182 LSB of comparator noise and a worst DNL of 0.589 LSB. The two-stage
+preamp lowered the noise, and CH at 5.0 pF lowered kT/C on CH from 0.054 to
+0.037 LSB.
 
 The plan's budget gave the comparator 0.15 LSB and a median SNDR of 59.4 dB.
-The comparator now comes in at 0.127 LSB, and the median at 59.9 dB, above
-the 57 dB row and the 59 dB stretch row.
+At slow_hot the comparator comes in at 0.153 LSB, a little above its budget,
+and the median at 59.6 dB, above the plan's figure, the 57 dB row and the
+59 dB stretch row. The preamp's input pair is kept small, because its gate
+area slows the settling of VTOP (``doc/comparator.rst``).
 
 Agreement with the transistors
 ------------------------------
@@ -255,7 +257,7 @@ transition, one point a step, at most four times, so a transition up to
 4.5 LSB from the model's still gets a figure. A falling bracket, or
 decisions that do not rise with the input, fail the bench.
 
-From the agree benches in the full ``signoff run`` of issue 11, on the
+From the agree benches in the clean-clone CI run of commit 1268fdc, on the
 extracted array, with the other blocks on the schematic. The comparator
 offset is the model's nominal one (small trials less the sample offset), and
 the CPU column counts the search points alone:
@@ -264,22 +266,22 @@ the CPU column counts the search points alone:
 corner      transition comparator   sample       model      transistors  difference  CPU
                        offset (LSB) offset (LSB) (LSB)      (LSB)        (LSB)       (s)
 =========== ========== ============ ============ ========== ============ =========== ========
-typ         512        0.022        -0.084       512.062    512.051      -0.010      356
-slow_hot    512        0.075        -0.137       512.062    512.052      -0.010      298
-slow_cold   512        0.104        -0.120       512.015    512.025      +0.010      348
-fast_hot    512        -0.009       -0.116       512.124    512.114      -0.010      326
-fast_cold   512        -0.005       -0.073       512.077    512.088      +0.010      360
-slow_hot    256        0.075        -0.137       256.062    256.031      -0.031      335
-slow_cold   256        0.104        -0.120       256.016    256.005      -0.010      368
-slow_hot    384        0.075        -0.137       384.062    384.010      -0.052      358
-slow_cold   384        0.104        -0.120       384.051    383.999      -0.052      386
+typ         512        0.020        -0.098       512.077    512.067      -0.010      314
+slow_hot    512        0.109        -0.140       512.031    512.041      +0.010      262
+slow_cold   512        0.111        -0.111       511.999    512.010      +0.010      309
+fast_hot    512        -0.003       -0.153       512.156    512.166      +0.010      315
+fast_cold   512        -0.005       -0.105       512.109    512.119      +0.010      344
+slow_hot    256        0.109        -0.140       256.062    256.031      -0.031      280
+slow_cold   256        0.111        -0.111       256.000    255.990      -0.010      312
+slow_hot    384        0.109        -0.140       384.049    384.018      -0.031      307
+slow_cold   384        0.111        -0.111       384.036    384.004      -0.031      334
 =========== ========== ============ ============ ========== ============ =========== ========
 
 model_agree allows 0.3 LSB and the carry rows 0.15 LSB. The difference is
-the transistors less the model. Before the model took its nominal offset from
-the small trials, the same circuits gave 0.115 LSB at 256 and 0.177 LSB at
-384 at slow_cold (``doc/notes.rst``), and the clean-clone CI run of commit
-f76cb75, before issue 11, gave up to 0.177 LSB at 512 (fast_cold).
+the transistors less the model. With the offset deck's nominal reading in
+place of the small trials, earlier netlists gave 0.115 LSB at 256 and
+0.177 LSB at 384 at slow_cold (``doc/notes.rst``), and the clean-clone CI run
+of commit f76cb75 gave up to 0.177 LSB at 512 (fast_cold).
 
 An offset that grows during the conversion would show only at the late
 decisions, so the 64 to 65 transition, which is decided at the last bit, was
@@ -309,8 +311,11 @@ signoff/plasar.toml carry_trace --corner C --samples 0`` at the five corners
 at once (the commands of ``make carry-trace``, started side by side rather
 than one after the other), then ``python3 -m model.carry_trace --collect
 build/carry_trace``. Every one of the 75 searches finished in 10 points,
-with no failure, in 26,485 s of CPU for the search points alone. The
-difference is the transistors less the model, in LSB:
+with no failure, in 26,485 s of CPU for the search points alone. Those
+netlists have the preamp's input pair at 128/0.5 um and the RST-start
+equaliser's capacitor at 19.7 x 19.7 um, and the trace has not been run on
+the netlists of commit 1268fdc (``doc/notes.rst``). The difference is the
+transistors less the model, in LSB:
 
 =========== ========== ========== ========== ========== ==========
 transition  typ        slow_hot   slow_cold  fast_hot   fast_cold
@@ -352,6 +357,6 @@ Planted fault
 ``tests/faults/preamp_tail_finger_width.patch`` draws the first preamp
 stage's tail mirror with the width of one finger in place of the whole
 device. The tail then carries about 2.3 uA, the comparator noise at the input
-rises to 0.501 LSB, and the model's median SNDR falls to 55.2 dB, which fails
-the sndr row (the faults check of the full ``signoff run`` of issue 11, at
-slow_hot).
+rises to 0.517 LSB, and the model's median SNDR falls to 55.0 dB, which fails
+the sndr row (the faults check of the clean-clone CI run of commit 1268fdc,
+at slow_hot).

@@ -89,21 +89,22 @@ VIN is sampled when RST falls at the rising edge of cycle 2, but the input legs
 stay closed until SMP falls at the falling edge of the same cycle. **Between
 RST falling and SMP falling, VIN may fall by at most 0.3 V.** The legs still
 move the plates in that half cycle, and a larger fall pulls the floating top
-plate toward VSS until the off reset switch conducts. A fall of 0.3 V right
-after RST falls costs -0.0006 LSB at slow_cold and -0.041 LSB at fast_hot
-(track_bound row, VTOP stays above 0.17 V), while a fall of 0.78 V loses
-70 LSB at slow_cold and 85 LSB at fast_hot (track bench,
-early_fall_err_lsb). A -1 dBFS sine at 500 kHz moves about 39 mV in that
-window. After SMP has fallen VIN is free, and a 0.78 V fall 2 ns later costs
-below 0.01 LSB (track_hold row).
+plate toward VSS until the off reset switch conducts. In the clean-clone CI
+run of commit 1268fdc (track bench, extracted array), a fall of 0.3 V right
+after RST falls costs -0.041 LSB at slow_cold and -0.031 LSB at fast_hot
+(track_bound row, VTOP stays above 0.16 V), while a fall of 0.78 V loses
+74 LSB at slow_cold and 113 LSB at fast_hot (early_fall_err_lsb). A -1 dBFS
+sine at 500 kHz moves about 39 mV in that window. After SMP has fallen VIN is
+free, and a 0.78 V fall 2 ns later costs below 0.01 LSB (track_hold row).
 
 The ports of `dac_reset` are `VTOP VX VH VCM RST VDD VSS`. VDD was added to
 the plan's port list for the gate booster.
 
 ## Results
 
-Every figure below comes from the run `.ci/run` in a clean clone (that is,
-`signoff run` on each configuration), with the kit's corner models and three
+Every figure below comes from the clean-clone CI run of commit 1268fdc
+(`.ci/run` in a clean clone, that is, `make test` with `signoff run` on each
+configuration), with the kit's corner models and three
 fixed-seed mismatch samples a corner where the row asks for them. The DAC array
 is the extracted layout in every converter testbench, and the other blocks are
 schematics. The corners are typ (1.2 V, 27 C), slow_hot and slow_cold
@@ -114,12 +115,12 @@ schematics. The corners are typ (1.2 V, 27 C), slow_hot and slow_cold
 |---|---|---|---|
 | conv_typ: largest error of eight mid-code inputs | 1 LSB | 0 LSB | conv, typ, extracted array |
 | conv_corners: the same, every corner, mismatch | 2 LSB | 1 LSB | conv, at most 1 LSB in every sample, extracted array |
-| comp_noise: comparator input-referred noise, estimated from .noise | 0.25 LSB | 0.152 LSB | comp, fast_hot |
-| settle: MSB transition at the top plate to 0.5 LSB | 30 ns | 13.15 ns | settle, slow_cold, extracted array |
-| power: supply and reference current at 1 MS/s, logic as kit cells | 160 uA | 84.2 uA | power, typ, extracted array |
+| comp_noise: comparator input-referred noise, estimated from .noise | 0.25 LSB | 0.176 LSB | comp, fast_hot, extracted array |
+| settle: MSB transition at the top plate to 0.5 LSB, upward and downward | 30 ns | 17.9 ns | settle, slow_cold, downward step, extracted array |
+| power: supply and reference current at 1 MS/s, logic as kit cells | 160 uA | 83.8 uA | power, typ, extracted array |
 | dnl_yield: instances with DNL within 0.6 LSB, 500 instances | 99 % | 100 % | model, slow_hot, extracted array |
-| sndr: median SNDR at -1 dBFS, 500 instances | 57 dB | 59.92 dB | model, slow_hot, extracted array |
-| sndr_stretch: the same (stretch) | 59 dB | 59.92 dB | model, slow_hot, extracted array |
+| sndr: median SNDR at -1 dBFS, 500 instances | 57 dB | 59.63 dB | model, slow_hot, extracted array |
+| sndr_stretch: the same (stretch) | 59 dB | 59.63 dB | model, slow_hot, extracted array |
 | model_agree: model against transistors at the 511 to 512 transition | 0.3 LSB | 0.010 LSB | agree, every corner, extracted array |
 | logic_bench: failures and unknown outputs | 0 | 0 | logic (Icarus) |
 | flow_setup: worst setup slack, slow and fast Liberty | 0 ns | 0.294 ns | flow, routed layout |
@@ -143,22 +144,22 @@ The project adds rows for the findings of the design review.
 |---|---|---|---|
 | conv_step: error after 893 LSB steps both ways | 2 LSB | 1 LSB | conv, at most 1 LSB in every sample, extracted array |
 | conv_first: first conversion after reset against the second | 0 codes | 0 codes | conv, every corner, extracted array |
-| track: sampling error after a 0.84 V step | 0.25 LSB | -0.203 LSB | track, slow_cold, extracted array |
+| track: sampling error after a 0.84 V step | 0.25 LSB | -0.186 LSB | track, slow_cold, extracted array |
 | track_hold: VIN falls 2 ns after SMP | 0.25 LSB | 0.003 LSB | track, fast_hot, extracted array |
-| track_bound: VIN falls 0.3 V while SMP is high | 0.25 LSB | -0.040 LSB | track, slow_cold, extracted array |
-| noise_band: noise figure with a 10 GHz sweep over a 1 GHz one, less one | 10 % | 1.3 % | comp, fast_hot |
-| reset_pedestal: pedestal left after the replica | 0.2 LSB | -0.138 LSB | reset, fast_hot, extracted array |
-| leak: charge lost through the off VTOP switch in the first trial | 0.25 LSB | 0.084 LSB | leak, fast_hot, extracted array |
-| boot_stress: margin to VDD + 0.1 V of the bootswitch, dac_reset and the VX switch, LSB bank high too | 0 V | 0.083 V | boot_stress, slow_cold and fast_cold, extracted array |
-| latch_decide: decision time at 0.42 mV at the preamp input (0.5 to 0.6 LSB at the input) | 20 ns | 12.94 ns | latch_speed, slow_hot |
+| track_bound: VIN falls 0.3 V while SMP is high | 0.25 LSB | -0.041 LSB | track, slow_cold, extracted array |
+| noise_band: noise figure with a 10 GHz sweep over a 1 GHz one, less one | 10 % | 0.98 % | comp, fast_hot, extracted array |
+| reset_pedestal: pedestal left after the replica | 0.2 LSB | -0.147 LSB | reset, fast_hot, extracted array |
+| leak: charge lost through the off VTOP switch in the first trial | 0.25 LSB | 0.183 LSB | leak, fast_hot, extracted array |
+| boot_stress: margin to VDD + 0.1 V of the bootswitch, dac_reset and the VX switch, LSB bank high too | 0 V | 0.079 V | boot_stress, slow_cold, extracted array |
+| latch_decide: decision time at 0.42 mV at the preamp input (0.5 to 0.6 LSB at the input) | 20 ns | 13.04 ns | latch_speed, slow_hot, schematic |
 | latch_wrong: wrong decisions at 0.42 mV | 0 | 0 | latch_speed, every corner |
-| sample_offset: held input less the input (systematic budget) | 0.3 LSB | -0.137 LSB | sample_offset, slow_hot, extracted array |
+| sample_offset: held input less the input (systematic budget) | 0.3 LSB | -0.153 LSB | sample_offset, fast_hot, extracted array |
 | memory: shift of the bit-8 threshold after a trial of +256 or -224 LSB | 0.1 LSB | 0.063 LSB | memory, slow_cold, extracted array |
 | carry_256: model against transistors at the 255 to 256 carry | 0.15 LSB | 0.031 LSB | agree_256, slow_hot, extracted array |
-| carry_384: model against transistors at the 383 to 384 carry | 0.15 LSB | 0.052 LSB | agree_384, slow_hot, extracted array |
-| offset: sigma of the comparator's offset with dac_reset, 30 seeds (design target 0.38 LSB) | 0.5 LSB | 0.305 LSB | offset, fast_hot, extracted array |
+| carry_384: model against transistors at the 383 to 384 carry | 0.15 LSB | 0.031 LSB | agree_384, slow_hot and slow_cold, extracted array |
+| offset: sigma of the comparator's offset with dac_reset, 30 seeds (design target 0.38 LSB) | 0.5 LSB | 0.311 LSB | offset, fast_hot, extracted array |
 
-The offset row gave 0.118 LSB at typ and 0.063 LSB at slow_cold. Every
+The offset row gave 0.158 LSB at typ and 0.122 LSB at slow_cold. Every
 conversion of conv_corners and conv_step, three mismatch samples at each
 corner, is within 1 LSB.
 
