@@ -28,8 +28,8 @@ XMPP PGATE GATE TOP TOP sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u
 * VTOP switch
 * Minimum L, because longer devices in this kit have a lower threshold and
 * leak more. The width trades on-resistance (about 200 ohm with the boosted
-* gate) against off current at fast_hot with VTOP near 0.05 V in the first
-* trial, about 0.1 LSB of charge a cycle at 4 um.
+* gate) against off current at fast_hot with VTOP near 0.02 V in the first
+* trial, about 0.18 LSB of charge a cycle at 4 um.
 XMT VTOP GATE VCM VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * VX switch
