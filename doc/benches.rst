@@ -151,7 +151,7 @@ boot_stress   slow_cold, fast_cold                             about 195 each
 track         slow_cold                                        118
 sample_offset typ                                              23
 leak          fast_hot                                         34
-settle        slow_cold, four front ends                       33
+settle        slow_cold, four front ends                       55
 reset         typ                                              8
 
 boot_stress   fast_cold                                        138
@@ -175,12 +175,12 @@ The six front-end decks changed with the real comparator loads (boot_stress,
 track, sample_offset, leak, settle and reset) were timed again as the user
 CPU time of ``signoff sim`` on one corner each, and boot_stress as half of a
 run of both corners, on a machine shared with other runs. The settle time
-is that of the ``signoff sim`` run at slow_cold whose figures are given
-under the settle testbench (32.7 s, and 32.4 s for the run at typ). Before
+is the user CPU time of a ``signoff sim`` run at slow_cold of commit 588d86b
+on an idle machine (54.9 s). Before
 the change they took 138 s (boot_stress at fast_cold alone), 98 s, 13 to
 14 s, 14 s, 5 s and 3 to 4 s in the sign-off run. The boot_stress row now
 runs at two corners and with a fifth case, so it adds about 250 s of CPU.
-Over the corners of their rows the six decks take about 850 s of CPU,
+Over the corners of their rows the six decks take about 870 s of CPU,
 against about 430 s before.
 
 The benches added for the comparator's memory were timed in CPU seconds on a

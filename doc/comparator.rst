@@ -315,8 +315,8 @@ Open points
   gave it 30 uA. The power row is far from its limit (``doc/datasheet.rst``).
 - The noise figure's referral through the AC gain reads 15 to 20 % low by the
   review's estimate (P2 above).
-- The memory row misses at the crossing slow_cold_hv (0.156 LSB after the
-  large trial below the input, ``doc/crossings.rst``), where the second
+- The memory row misses at the crossing slow_cold_hv (0.125 LSB after the
+  large trial below the input, ``doc/crossings.rst``, fourth run), where the second
   stage, which no equaliser shorts, recovers more slowly. It is met at every
   sign-off corner.
 - The comparator is not drawn yet; the next issue draws the front end.

@@ -125,3 +125,35 @@ which the equaliser leaves free, recovers through loads that the wcs
 resistor corner makes larger. No attempt on it has been made yet. The row
 stays in the crossings configuration, where it fails ``make crossings``, and
 the item is on the pending list (``crossings_memory``).
+
+Fourth run: the input pair at 32/0.25 um
+----------------------------------------
+
+The crossings were run again (``make crossings``, 11.2 minutes of wall time
+and 61.7 minutes of CPU on 8 cores) on commit 588d86b, with the preamp's
+input pair at 32/0.25 um, the RST-start equaliser at 28 to 43 ns and the
+settle deck's two step pairs. The array is the drawn one, extracted, and
+every other block is a schematic. SIGNOFF FAIL on the memory row alone:
+
+============== ================ ================ ================ ================
+row            slow_cold_hv     fast_hot_lv      slow_bcs         fast_wcs
+============== ================ ================ ================ ================
+comp_noise     0.089            0.177            0.101            0.156
+noise_band (%) 0.17             0.94             0.30             0.62
+settle (ns)    19.85            n/a              18.0             n/a
+reset_pedestal -0.129           -0.125           -0.106           -0.143
+leak           0.000            0.181            0.000            0.156
+track          -0.121           -0.041           -0.045           -0.136
+track_hold     0.000            0.003            0.000            0.003
+track_bound    -0.001           -0.018           -0.043           -0.026
+boot_stress V  0.082            0.077            0.079            0.080
+latch_decide   5.8              7.7              9.0              6.3
+latch_wrong    0                0                0                0
+sample_offset  -0.164           -0.074           -0.006           -0.227
+memory         **0.125**        0                0.031            0
+============== ================ ================ ================ ================
+
+Figures are in LSB unless the row names a unit, and latch_decide is in ns.
+The memory row at slow_cold_hv still misses, at 0.125 LSB against 0.1 LSB,
+again after the large trial below the input (shift_low_lsb, four steps of
+1/32 LSB). The item stays on the pending list (``crossings_memory``).

@@ -534,8 +534,8 @@ own budgets and plan stay open:
 * ``power_first``: the plan asks the power run to start first in CI, and
   signoff has no setting for the order of its runs (a ``tool:`` item).
 * ``crossings_memory``: at the crossing slow_cold_hv (ss, 1.32 V, -40 C, wcs
-  passives) the memory row reads 0.156 LSB against 0.1 LSB
-  (``doc/crossings.rst``); at every sign-off corner it is met.
+  passives) the memory row reads 0.125 LSB against 0.1 LSB
+  (``doc/crossings.rst``, fourth run); at every sign-off corner it is met.
 * Only the DAC array is drawn. The comparator, drivers, bootswitch and reset
   are schematics with estimated wire loads.
 

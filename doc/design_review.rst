@@ -249,7 +249,7 @@ Findings and coverage
      - serious
      - ``make crossings`` rerun on the released netlists with the sign-off
        limits (sample_offset at 0.3 LSB).
-     - ``doc/crossings.rst``, third run: every row met with the sign-off limits on the drawn array but ``memory`` at slow_cold_hv, 0.156 LSB, which stays a row there and is on the pending list (``crossings_memory``).
+     - ``doc/crossings.rst``, fourth run: every row met with the sign-off limits on the drawn array but ``memory`` at slow_cold_hv, 0.125 LSB, which stays a row there and is on the pending list (``crossings_memory``).
    * - M5
      - The reset, sample_offset, leak and track benches loaded VTOP and VH
        with an ideal tail and 50 kohm resistors, and settle had 20 fF for the

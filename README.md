@@ -201,8 +201,9 @@ the project's own stay open:
 - `power_first`: the plan asks the power run to start first in CI, and
   signoff has no setting for the order of its runs (a `tool:` item).
 - `crossings_memory`: at the crossing slow_cold_hv (ss, 1.32 V, -40 C, wcs
-  passives) the memory row reads 0.156 LSB against 0.1 LSB; at every
-  sign-off corner it is met (0.063 LSB at most).
+  passives) the memory row reads 0.125 LSB against 0.1 LSB (fourth
+  crossings run, on commit 588d86b); at every sign-off corner it is met
+  (0.063 LSB at most).
 
 The crossings of the ranges (`make crossings`, outside CI) are recorded in
 `doc/crossings.rst` with their one miss, and the carry trace (`make
