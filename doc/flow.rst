@@ -113,7 +113,8 @@ The drivers' budget counts from the falling edge at the registers, and CLKC
 leaves on a branch of the clock tree with fewer buffers, so CLKC can rise a
 little before that edge and take the difference from the DAC's 30 ns. In the
 run below the two are within 0.1 ns at both corners, and the settle bench
-needs 12.4 ns of the 30 ns (slow_cold).
+needs 17.9 ns of the 30 ns at slow_cold (clean-clone CI run of commit
+1268fdc, downward MSB step, extracted array).
 
 RST_N is released on a falling edge, which is the active edge of the two
 falling-edge registers (sample_done and msb_release). Their recovery and
