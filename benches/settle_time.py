@@ -14,13 +14,13 @@ MSB_LSB = 512  # C9 moves the top plate by 512 LSB of the input scale
 SMALLEST_STEP = 0.05  # volts, in the pair's own direction
 
 # A pair's MSB trial is its gate's first edge in the trial_rises direction,
-# and its second step the next edge back. rises is the direction of the MSB
-# step at the top plate.
-Pair = collections.namedtuple("Pair", "gate plate trial_rises vtop vh vtop_copy vh_copy rises")
+# and its second step the next edge back. A rising gate input puts plates at
+# VREFN, so the top plate's MSB step goes the other way.
+Pair = collections.namedtuple("Pair", "gate plate trial_rises vtop vh vtop_copy vh_copy")
 
 PAIRS = {
-    "up": Pair("g9", "B9", False, "vtop", "vh", "vtop_ref", "vh_ref", True),
-    "down": Pair("g8_down", "B8", True, "vtop_down", "vh_down", "vtop_dref", "vh_dref", False),
+    "up": Pair("g9", "B9", False, "vtop", "vh", "vtop_ref", "vh_ref"),
+    "down": Pair("g8_down", "B8", True, "vtop_down", "vh_down", "vtop_dref", "vh_dref"),
 }
 
 
@@ -71,8 +71,9 @@ def settle_pair(table, vdd, window, name):
 
     final = at(time, vtop, swap)
     step = final - at(time, vtop, msb)
-    if (step if pair.rises else -step) < SMALLEST_STEP:
-        direction = "rise" if pair.rises else "fall"
+    rises = not pair.trial_rises
+    if (step if rises else -step) < SMALLEST_STEP:
+        direction = "rise" if rises else "fall"
         raise WaveformError(f"the top plate of the {name} pair moved {step * 1e3:+.1f} mV at the MSB trial, "
                             f"but it must {direction} by at least {SMALLEST_STEP * 1e3:.0f} mV")
     lsb = abs(step) / MSB_LSB
