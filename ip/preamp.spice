@@ -96,7 +96,7 @@ XMN4 EQ DD VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1
 * which left 0.13 LSB that depended on the last trial (see doc/notes).
 * The second stage must settle after release, before RST falls. With
 * 580 fF (79 ns at slow_hot) its stored offset was still moving, and the
-* first conversion after reset, which has no pulse, read 0.1 LSB apart.
+* first conversion after reset, which has no pulse, read 0.15 LSB apart.
 XMR1 RSTB RST VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMR2 RSTB RST VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XRR RST RD VSS rppd w=1u l=520u b=0
