@@ -111,7 +111,9 @@ Findings and coverage
        time above it recorded.
      - Project row ``boot_stress`` at fast_cold, now with dac_reset's booster
        and switches: 0.077 V of margin (1.343 V of 1.42 V), 0 ns above the
-       bound on the legs, 0.08 to 0.11 ns on the cores' turn-on edges.
+       bound on the legs with every plate at one level (with the plates at a
+       code the smaller legs exceed it briefly on the turn-on edge), 0.08 to
+       0.11 ns on the cores' turn-on edges.
    * - R10
      - Cs of 6.713 um was off the 5 nm grid.
      - minor

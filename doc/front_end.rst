@@ -62,9 +62,11 @@ and 0.94 V (VDS), and the core's largest is 1.34 V, against a bound of 1.42 V
 (boot stress testbench, run CI).
 We expected the leg gate to reach VIN + 0.92 VDD over plates still at 0 V on
 the turn-on edge, but with a 1 kohm source and no outside capacitor the legs
-pull VIN down to the plates before GATE is boosted. No leg exceeds the bound on
-that edge. A stiffer input source would bring the overstress back for a few
-nanoseconds.
+pull VIN down to the plates before GATE is boosted. With every plate at one
+level, as boot_stress starts them, no leg exceeds the bound on that edge. With
+the plates at a code, as after a conversion, the large plates can hold VIN up,
+and the smaller legs then exceed the bound briefly on the turn-on edge. A
+stiffer input source would bring the overstress back for a few nanoseconds.
 
 ========= ============= ==========================================================
 device    W/L (um)      role
@@ -182,7 +184,10 @@ largest steady device voltage                   at most VDD + 0.1 V  boot_stress
                                                                                         1.10 V of 1.18 V (slow_cold)
 VX switch and GATEX devices, steady             at most VDD + 0.1 V  boot_stress.sp     0.99 V of 1.18 V (slow_cold), met
                                                                                         1.18 V of 1.42 V (fast_cold)
-leg voltages above VDD + 0.1 V, turn-on edge    recorded             boot_stress.sp     0 ns (both)                   recorded
+leg voltages above VDD + 0.1 V, turn-on edge    recorded             boot_stress.sp     0 ns (both) (every plate at   recorded
+                                                                                        one level); with the plates
+                                                                                        at a code the smaller legs
+                                                                                        exceed the bound briefly
 core voltages above VDD + 0.1 V, turn-on edge   recorded             boot_stress.sp     0.10 to 0.12 ns (fast_cold),  recorded
                                                                                         0.24 to 0.32 ns (slow_cold)
 VTOP switch on-resistance at VCM                at most 400 ohm      reset.sp           281 ohm (slow_cold), 324 ohm  met
