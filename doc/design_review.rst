@@ -110,10 +110,11 @@ Findings and coverage
      - Steady-state bound on VGS, VGD and VDS, gate to bulk exempt while on,
        time above it recorded.
      - Project row ``boot_stress`` at fast_cold, now with dac_reset's booster
-       and switches: 0.077 V of margin (1.343 V of 1.42 V), 0 ns above the
+       and switches: 0.081 V of margin (1.339 V of 1.42 V), 0 ns above the
        bound on the legs with every plate at one level (with the plates at a
-       code the smaller legs exceed it briefly on the turn-on edge), 0.08 to
-       0.11 ns on the cores' turn-on edges.
+       code the smaller legs exceed it briefly on the turn-on edge), 0.09 to
+       0.12 ns on the cores' turn-on edges (clean-clone CI run of commit
+       6cc616c).
    * - R10
      - Cs of 6.713 um was off the 5 nm grid.
      - minor
